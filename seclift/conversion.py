@@ -1,0 +1,101 @@
+#==============================================================================
+# conversion.py -- figures of a stage transient
+#==============================================================================
+
+import numpy as np
+
+from . import gain as gainfit
+from .gain import MeasurementError
+from .raw import vector
+from .waveform import crossings, mean_over, pair_edges, residual, sample
+
+# Spacing of the three samples that estimate what E leaves unsettled
+E_SPACING = 1.0e-9
+E_GUARD = 0.3e-9
+
+
+#------------------------------------------------------------------------------
+# Conversions
+#------------------------------------------------------------------------------
+
+def conversions(plot, skip=0):
+    """Sampled input and held output of each conversion after the first skip.
+
+    The input is read where pse falls (top plates open), the output where pae
+    falls (the next stage opens), and the end of E where pe falls."""
+    time = vector(plot, "time")
+    threshold = 0.5 * float(np.median(vector(plot, "v(vdd)")))
+    pse = crossings(time, vector(plot, "v(xdut.pse)"), threshold, "fall")
+    pae = crossings(time, vector(plot, "v(pae)"), threshold, "fall")
+    pe = crossings(time, vector(plot, "v(xdut.pe)"), threshold, "fall")
+    starts = crossings(time, vector(plot, "v(xdut.pse)"), threshold, "rise")
+
+    held = pair_edges(pse, pae)[skip:]
+    if not held:
+        raise MeasurementError("no whole conversion after the warm-up")
+    ends_of_e = dict(pair_edges(pse, pe))
+
+    vin_d = vector(plot, "v(vinp)") - vector(plot, "v(vinn)")
+    vout_d = vector(plot, "v(voutp)") - vector(plot, "v(voutn)")
+
+    records = []
+    for sampled, read in held:
+        end_e = ends_of_e.get(sampled)
+        if end_e is None or end_e > read:
+            raise MeasurementError("E does not end inside its conversion")
+        at = end_e - E_GUARD - E_SPACING * np.arange(2, -1, -1)
+        e_samples = sample(time, vout_d, at)
+        records.append({
+            "sampled": sampled,
+            "read": read,
+            "vin": float(sample(time, vin_d, sampled)[0]),
+            "vout": float(sample(time, vout_d, read)[0]),
+            "e_end": float(e_samples[-1]),
+            "e_left": residual(*e_samples),
+        })
+    return records, starts
+
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+def figures(plot, skip=0):
+    records, starts = conversions(plot, skip)
+    vin = np.array([record["vin"] for record in records])
+    vout = np.array([record["vout"] for record in records])
+
+    fitted, offset = gainfit.fit(vin, vout)
+    result = {
+        "gain": fitted,
+        "offset_mv": 1000.0 * offset,
+        "gain_error_pct": gainfit.error_pct(fitted),
+        "gain_error_signed_pct": gainfit.error_signed_pct(fitted),
+        "out_err_mv": gainfit.out_err_mv(vin, vout),
+    }
+
+    residuals = [100.0 * record["e_left"] / abs(record["e_end"])
+                 for record in records if abs(record["vin"]) > 0.05]
+    if not residuals:
+        raise MeasurementError("no level large enough for the E residual")
+    result["e_residual_pct"] = max(residuals)
+
+    begun = starts[starts < records[0]["sampled"]]
+    if begun.size == 0:
+        raise MeasurementError("no conversion start before the first sample")
+    bounds = starts[starts >= begun[-1]]
+    if bounds.size < 2:
+        raise MeasurementError("no whole conversion for the power average")
+    window = (bounds[0], bounds[-1])
+    result["power_mw"] = 1000.0 * supply_power(plot, *window)
+    return result, records
+
+
+def supply_power(plot, start, stop):
+    """Power delivered by the supply and the vcm reference, averaged."""
+    time = vector(plot, "time")
+    total = 0.0
+    for node, source in (("v(vsup)", "i(vsup)"), ("v(vrefs)", "i(vref)")):
+        delivered = -vector(plot, node) * vector(plot, source)
+        total += mean_over(time, delivered, start, stop)
+    return total

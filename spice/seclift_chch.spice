@@ -1,0 +1,147 @@
+*==============================================================================
+* seclift_chch.spice -- 3-bit C_ch trim array
+*==============================================================================
+
+* The MIM top plate (capm, first terminal) of every capacitor sits on the
+* folding node and never switches, because that node is the sensitive one.
+* Each group of bottom plates is joined to the output node outside ps while
+* its bit is set, and held at vcm otherwise, so a bit at 0 never floats.
+* There is one switch in series, because a shared second switch would need
+* about four times the gate capacitance on the output node for the same time
+* constant.
+
+.subckt seclift_chch xp xn voutp voutn t2 t1 t0 ps psb vcm vdd vss
+
+*------------------------------------------------------------------------------
+* Capacitor sizes
+*------------------------------------------------------------------------------
+
+* C = 2 fF/um2 on (side + 0.15)^2
+* C_0 = 0.40 pF
+.param c0_side = 13.99
+* C_u = 0.12 pF
+.param cu_side = 7.60
+
+*------------------------------------------------------------------------------
+* Bit enables
+*------------------------------------------------------------------------------
+
+* A static code pin is combined with psb, so the output gates are off during
+* ps and while the bit is cleared. The C_0 gates take ps directly, and the bit
+* gates follow them by one NAND and one inverter (0.4 ns at the slow corner).
+* That lag falls in the non-overlap gap, while the plates and the output node
+* are still at vcm.
+
+* bit 0, en0 = t0 and psb, 1 um for one gate copy each side
+XA0N1 e0b t0  a0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA0N2 a0  psb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA0P1 e0b t0  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA0P2 e0b psb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0N  e0  e0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0P  e0  e0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 1, 1 um for two copies
+XA1N1 e1b t1  a1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1N2 a1  psb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1P1 e1b t1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1P2 e1b psb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1N  e1  e1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1P  e1  e1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 2, doubled for four copies
+XA2N1 e2b t2  a2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2N2 a2  psb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2P1 e2b t2  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2P2 e2b psb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2N  e2  e2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2P  e2  e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*------------------------------------------------------------------------------
+* C_ch_p, xn to voutp
+*------------------------------------------------------------------------------
+
+* Every gate is a 4/9 copy (3.0 kohm worst at the slow corner). The output
+* side has one copy per 0.12 pF, so every group settles with about 0.4 ns,
+* below the folding node's own C_ch/gm. The vcm side only resets and holds,
+* so one copy per group is enough.
+
+* C_0
+XCP0  xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
+XOP0A pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP0B pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP0C pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRP0  pp0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+* bit 0
+XCP1  xn  pp1 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XOP1  pp1 voutp e0  e0b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRP1  pp1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+* bit 1
+XCP2A xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCP2B xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XOP2A pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP2B pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRP2  pp2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+* bit 2
+XCP4A xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCP4B xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCP4C xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCP4D xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XOP4A pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP4B pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP4C pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP4D pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRP4  pp4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+*------------------------------------------------------------------------------
+* C_ch_n, xp to voutn
+*------------------------------------------------------------------------------
+
+XCN0  xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
+XON0A pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON0B pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON0C pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRN0  pn0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+XCN1  xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XON1  pn1 voutn e0  e0b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRN1  pn1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+XCN2A xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCN2B xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XON2A pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON2B pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRN2  pn2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+XCN4A xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCN4B xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCN4C xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XCN4D xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
+XON4A pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON4B pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON4C pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON4D pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XRN4  pn4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+
+*------------------------------------------------------------------------------
+* Wire load estimates
+*------------------------------------------------------------------------------
+
+CWP0  pp0 vss 4f
+CWP1  pp1 vss 2f
+CWP2  pp2 vss 3f
+CWP4  pp4 vss 5f
+CWN0  pn0 vss 4f
+CWN1  pn1 vss 2f
+CWN2  pn2 vss 3f
+CWN4  pn4 vss 5f
+CWE0  e0  vss 3f
+CWE0B e0b vss 3f
+CWE1  e1  vss 3f
+CWE1B e1b vss 3f
+CWE2  e2  vss 4f
+CWE2B e2b vss 4f
+
+.ends seclift_chch

@@ -1,0 +1,63 @@
+*==============================================================================
+* seclift_cls.spice -- C_LS and output switches
+*==============================================================================
+
+* The C_LS bottom plate (met3, the larger parasitic) is placed on the output
+* node. On the lower plate it would hang on the OTA output in L, where the
+* loop multiplies that node's capacitance, while on the output node it only
+* adds to the E load and acts as part of C_L, which the trim absorbs.
+
+.subckt seclift_cls voutp voutn oap oan vcm pe peb pl plb ps psb vdd vss
+
+*------------------------------------------------------------------------------
+* Capacitor size
+*------------------------------------------------------------------------------
+
+* C_LS = 0.70 pF, 2 fF/um2 on (side + 0.15)^2
+.param cls_side = 18.56
+
+*------------------------------------------------------------------------------
+* Positive side
+*------------------------------------------------------------------------------
+
+* 235 ohm worst at the slow corner, against 400 ohm for 4 pF at 100 MHz
+XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=48 wp=108 nfn=4 nfp=6
+
+XCLSP lpp   voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+
+* 560 ohm at vcm, so the C_LS doublet in E sits near 400 MHz
+XLEP  lpp   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
+* reset only, 1.1 kohm at vcm
+XLSP  lpp   vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
+* 0.7 kohm worst, kept small because its gate hangs on the OTA output in L
+XLLP  oap   lpp   pl  plb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
+
+* about 1 ns on 0.8 pF within the 23 ns reset
+XRSP  voutp vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
+
+*------------------------------------------------------------------------------
+* Negative side
+*------------------------------------------------------------------------------
+
+XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=48 wp=108 nfn=4 nfp=6
+XCLSN lpn   voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XLEN  lpn   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
+XLSN  lpn   vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
+XLLN  oan   lpn   pl  plb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
+XRSN  voutn vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
+
+*------------------------------------------------------------------------------
+* OTA output short
+*------------------------------------------------------------------------------
+
+* smallest gate, 3 kohm against the OTA's own output resistance
+XSHT  oap   oan   ps  psb vdd vss seclift_tg wn=4  wp=9   nfn=1 nfp=1
+
+*------------------------------------------------------------------------------
+* Wire load estimates
+*------------------------------------------------------------------------------
+
+CWLP  lpp   vss 5f
+CWLN  lpn   vss 5f
+
+.ends seclift_cls

@@ -1,0 +1,77 @@
+#==============================================================================
+# test_conversion.py -- stage figures from a synthetic transient
+#==============================================================================
+
+import numpy as np
+import pytest
+
+from seclift import conversion
+from seclift.gain import MeasurementError
+
+PERIOD = 100e-9
+STEP = 0.01e-9
+LEVELS = [0.0, 0.0, 0.0, 0.4, -0.4, 0.2, -0.2]
+
+
+def synthetic(gain=2.0, tau=2e-9, supply_ma=1.0):
+    """Phases and outputs of an ideal stage: S 0-25 ns, E 25-62.5, L 62.5-100."""
+    time = np.arange(0.0, len(LEVELS) * PERIOD + 2e-9, STEP)
+    phase = np.mod(time, PERIOD)
+    index = np.minimum((time // PERIOD).astype(int), len(LEVELS) - 1)
+    vin = np.array(LEVELS)[index]
+    high = 1.8
+    pse = np.where(phase < 24.5e-9, high, 0.0)
+    pe = np.where((phase > 25.5e-9) & (phase < 62e-9), high, 0.0)
+    pae = np.where((phase > 25.5e-9) & (phase < 99e-9), high, 0.0)
+    in_e = np.clip(phase - 25.5e-9, 0.0, None)
+    vout = np.where(phase < 25.5e-9, 0.0, gain * vin * (1.0 - np.exp(-in_e / tau)))
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, high),
+        "v(vsup)": np.full_like(time, high),
+        "v(vrefs)": np.full_like(time, 0.9),
+        "i(vsup)": np.full_like(time, -supply_ma * 1e-3),
+        "i(vref)": np.zeros_like(time),
+        "v(xdut.pse)": pse,
+        "v(xdut.pe)": pe,
+        "v(pae)": pae,
+        "v(vinp)": 0.9 + vin / 2,
+        "v(vinn)": 0.9 - vin / 2,
+        "v(voutp)": 0.9 + vout / 2,
+        "v(voutn)": 0.9 - vout / 2,
+    }
+
+
+def test_ideal_stage():
+    result, records = conversion.figures(synthetic(), skip=2)
+    assert len(records) == 5
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["out_err_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_low_gain_reads_as_a_positive_error():
+    result, _ = conversion.figures(synthetic(gain=1.996), skip=2)
+    assert result["gain_error_pct"] == pytest.approx(0.2, rel=1e-4)
+    assert result["gain_error_signed_pct"] == pytest.approx(-0.2, rel=1e-4)
+    assert result["out_err_mv"] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_e_residual_of_slow_settling():
+    tau = 4e-9
+    result, _ = conversion.figures(synthetic(tau=tau), skip=2)
+    # E lasts 36.5 ns to pe falling, the last sample 0.3 ns before it
+    expected = 100.0 * np.exp(-(36.5e-9 - 0.3e-9) / tau)
+    assert result["e_residual_pct"] == pytest.approx(expected, rel=0.05)
+
+
+def test_missing_phase_fails():
+    plot = synthetic()
+    del plot["v(pae)"]
+    with pytest.raises(ValueError):
+        conversion.figures(plot, skip=2)
+
+
+def test_too_short_fails():
+    with pytest.raises(MeasurementError):
+        conversion.figures(synthetic(), skip=7)
