@@ -13,6 +13,10 @@ from .waveform import crossings, mean_over, pair_edges, residual, sample
 E_SPACING = 1.0e-9
 E_GUARD = 0.3e-9
 
+# Input and output are read this long before their edges cross mid-supply,
+# ahead of the switch's own feed-through
+EDGE_GUARD = 0.3e-9
+
 
 #------------------------------------------------------------------------------
 # Conversions
@@ -21,8 +25,9 @@ E_GUARD = 0.3e-9
 def conversions(plot, skip=0):
     """Sampled input and held output of each conversion after the first skip.
 
-    The input is read where pse falls (top plates open), the output where pae
-    falls (the next stage opens), and the end of E where pe falls."""
+    The input is read as pse falls (top plates open), the output as pae falls
+    (the next stage opens), and the end of E as pe falls, each a guard time
+    ahead of the edge's mid-supply crossing."""
     time = vector(plot, "time")
     threshold = 0.5 * float(np.median(vector(plot, "v(vdd)")))
     pse = crossings(time, vector(plot, "v(xdut.pse)"), threshold, "fall")
@@ -48,8 +53,8 @@ def conversions(plot, skip=0):
         records.append({
             "sampled": sampled,
             "read": read,
-            "vin": float(sample(time, vin_d, sampled)[0]),
-            "vout": float(sample(time, vout_d, read)[0]),
+            "vin": float(sample(time, vin_d, sampled - EDGE_GUARD)[0]),
+            "vout": float(sample(time, vout_d, read - EDGE_GUARD)[0]),
             "e_end": float(e_samples[-1]),
             "e_left": residual(*e_samples),
         })

@@ -13,15 +13,17 @@
 * Capacitor size
 *------------------------------------------------------------------------------
 
-* C_LS = 0.70 pF, 2 fF/um2 on (side + 0.15)^2
-.param cls_side = 18.56
+* C_LS = 1.00 pF, 2 fF/um2 on (side + 0.15)^2. L settles faster with more
+* C_LS, because a larger share of the OTA's output swing reaches vout.
+.param cls_side = 22.21
 
 *------------------------------------------------------------------------------
 * Positive side
 *------------------------------------------------------------------------------
 
-* 235 ohm worst at the slow corner, against 400 ohm for 4 pF at 100 MHz
-XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=48 wp=108 nfn=4 nfp=6
+* 470 ohm worst at the slow corner. The OTA output is a current source, so
+* this is no loop pole, and its gate capacitance on oa slows L.
+XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=24 wp=54 nfn=2 nfp=3
 
 XCLSP lpp   voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 
@@ -39,7 +41,7 @@ XRSP  voutp vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 * Negative side
 *------------------------------------------------------------------------------
 
-XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=48 wp=108 nfn=4 nfp=6
+XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=24 wp=54 nfn=2 nfp=3
 XCLSN lpn   voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 XLEN  lpn   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
 XLSN  lpn   vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
