@@ -14,11 +14,20 @@ Seclift noise: sampled and amplified noise, an estimate from .noise
 .control
 set num_threads=1
 
+* The analysis' own operating point, unlike that of .op and .ac, has no gmin
+* stepping, so gmin is raised to 0.1 nS for it to converge
+option gmin=1e-10
+alter vin acmag=1
+
 * Sample: one half, doubled in power for the differential input. The
 * integrated plots are noise2 for S and noise4 for L.
 op
 let vcmi = v(xcore.vcmi)
 alter vaidi dc = $&vcmi
+
+* An .op after each alter, because .noise straight after one stops ngspice
+* in CKTunsetup
+op
 noise v(xcore.inn, xcore.bsp) vin dec 20 10k 10g
 let sampled = onoise_total
 

@@ -23,19 +23,19 @@ rt0    t0s   t0    1k
 * Input levels
 *------------------------------------------------------------------------------
 
-* Two warm-up conversions at 0 V, then 0, +0.4, -0.4, +0.2 and -0.2 V
+* Three warm-up conversions at 0 V, then 0, +0.4, -0.4, +0.2 and -0.2 V
 * differential. Each level changes in slot 3 of the conversion before, while
 * the input switches are open, through 50 ohm with 1 ns edges.
-vinps  vinps 0     pwl(0 {vdd/2}
-+                      256.25n {vdd/2}     257.25n {vdd/2+0.2}
-+                      356.25n {vdd/2+0.2} 357.25n {vdd/2-0.2}
-+                      456.25n {vdd/2-0.2} 457.25n {vdd/2+0.1}
-+                      556.25n {vdd/2+0.1} 557.25n {vdd/2-0.1})
-vinns  vinns 0     pwl(0 {vdd/2}
-+                      256.25n {vdd/2}     257.25n {vdd/2-0.2}
-+                      356.25n {vdd/2-0.2} 357.25n {vdd/2+0.2}
-+                      456.25n {vdd/2+0.2} 457.25n {vdd/2-0.1}
-+                      556.25n {vdd/2-0.1} 557.25n {vdd/2+0.1})
+vinps  vinps 0     pwl(0.0000n {vdd/2+0.000000}
++                      356.2500n {vdd/2+0.000000}  357.2500n {vdd/2+0.200000}
++                      456.2500n {vdd/2+0.200000}  457.2500n {vdd/2-0.200000}
++                      556.2500n {vdd/2-0.200000}  557.2500n {vdd/2+0.100000}
++                      656.2500n {vdd/2+0.100000}  657.2500n {vdd/2-0.100000})
+vinns  vinns 0     pwl(0.0000n {vdd/2+0.000000}
++                      356.2500n {vdd/2+0.000000}  357.2500n {vdd/2-0.200000}
++                      456.2500n {vdd/2-0.200000}  457.2500n {vdd/2+0.200000}
++                      556.2500n {vdd/2+0.200000}  557.2500n {vdd/2-0.100000}
++                      656.2500n {vdd/2-0.100000}  657.2500n {vdd/2+0.100000})
 rinp   vinps vinp  50
 rinn   vinns vinn  50
 
@@ -43,7 +43,7 @@ rinn   vinns vinn  50
 set num_threads=1
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd) v(vsup) v(vrefs) v(vcm) v(pae) v(xdut.pse) v(xdut.pe)
 +    i(vsup) i(vref)
-tran 0.05n 725n
+tran 0.05n 825n
 write stage.raw
 .endc
 

@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 from seclift import raw                      # noqa: E402
 from seclift.conversion import figures       # noqa: E402
 
-WARM_UP = 2
+WARM_UP = 3
 
 
 def main():

@@ -13,7 +13,7 @@ from seclift.ngspice import Session, SimulationError     # noqa: E402
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-WARM_UP = 2
+WARM_UP = 3
 PAIR = [0.4, -0.4]
 
 # Warm-up, then a +-0.4 V pair at each of codes 0 and 7, the interpolated

@@ -15,7 +15,7 @@
 XR0   ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA reference diode
 XR1   vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vbp diode
 XR2   vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vcp diode
-XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vcmi diode
+XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=9.6 l=1    nf=8 ad=2.78 as=2.78 pd=23.84 ps=23.84  $ 40 uA into the vcmi diode
 
 *------------------------------------------------------------------------------
 * Top loads (vbp)
@@ -54,8 +54,10 @@ XD4   xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as
 *------------------------------------------------------------------------------
 
 * A narrow pair-type diode in strong inversion drops 0.2 to 0.3 V more than
-* the pair itself, which is the headroom left across the tail.
-XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.18      ad=0.15 as=0.15 pd=1.58  ps=1.58   $ 10 uA in strong inversion
+* the pair itself, which is the headroom left across the tail. vcmi takes
+* the top plates' charge in every S, so it runs at 40 uA to keep its
+* impedance low; at 10 uA it was charge-pumped 0.17 V down within 700 ns.
+XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.18 nf=4 ad=0.58 as=0.58 pd=6.32  ps=6.32   $ 40 uA in strong inversion, 10 uA a finger
 
 *------------------------------------------------------------------------------
 * CMFB level (vcmb)
