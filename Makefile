@@ -8,7 +8,7 @@ CONFIG  := signoff/seclift.toml
 CORNER  ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build seq test signoff clean
+.PHONY: all build seq test signoff bench clean
 
 all: build
 
@@ -40,6 +40,9 @@ test:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+bench: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

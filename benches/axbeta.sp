@@ -3,7 +3,7 @@ axbeta -- OTA gain, folding-node gain and charge-balance figures
 * axbeta.sp -- OTA gain, folding-node gain and charge-balance figures
 *==============================================================================
 
-.param cs=1p cf=1p cl=1p cls=1p cch=0.88p
+.param cs=1p cf=1p cl=1p cls=1p cch=0.64p
 
 *------------------------------------------------------------------------------
 * E-phase load

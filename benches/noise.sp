@@ -4,9 +4,10 @@ Seclift noise: sampled and amplified noise, an estimate from .noise
 *==============================================================================
 
 * ngspice has no periodic noise analysis. The sampled noise is taken as the
-* .noise of the sampling network across one half's C_s in S, and the amplify
-* noise as the .noise of the differential output at the end of L, halved.
-* Both are integrated from 10 kHz, above the poles of the DC aids.
+* .noise of the differential summing node (inn - inp) in S, where the shared
+* vcmi and input sources cancel, and the amplify noise as the .noise of the
+* differential output in L, halved. Both are integrated from 10 kHz, above
+* the poles of the DC aids.
 
 .include spice/seclift_stage.spice
 .include benches/held_fixture.inc
@@ -19,8 +20,8 @@ set num_threads=1
 option gmin=1e-10
 alter vin acmag=1
 
-* Sample: one half, doubled in power for the differential input. The
-* integrated plots are noise2 for S and noise4 for L.
+* Sample, then amplify. Each result is kept in a variable, because vectors
+* stay in the plot of their analysis.
 op
 let vcmi = v(xcore.vcmi)
 alter vaidi dc = $&vcmi
@@ -28,8 +29,9 @@ alter vaidi dc = $&vcmi
 * An .op after each alter, because .noise straight after one stops ngspice
 * in CKTunsetup
 op
-noise v(xcore.inn, xcore.bsp) vin dec 20 10k 10g
-let sampled = onoise_total
+noise v(inn, inp) vin dec 20 10k 10g
+let sample_uv = 1e6 * onoise_total
+set sample_uv = $&sample_uv
 
 * Amplify: L at mid code
 alter vps   dc = 0
@@ -55,13 +57,12 @@ meas dc fine when cmerr=0
 alter vaidc dc = $&fine
 op
 noise v(voutp, voutn) vin dec 20 10k 10g
-let amplified = onoise_total
+let amplify_uv = 1e6 * onoise_total / 2
+set amplify_uv = $&amplify_uv
 
-let sample_uv = 1e6 * sqrt(2) * noise2.sampled
-let amplify_uv = 1e6 * noise4.amplified / 2
-let total_uv = sqrt(sample_uv^2 + amplify_uv^2)
-echo "vn_sample_uvrms = $&sample_uv"
-echo "vn_amplify_uvrms = $&amplify_uv"
+let total_uv = sqrt($sample_uv^2 + $amplify_uv^2)
+echo "vn_sample_uvrms = $sample_uv"
+echo "vn_amplify_uvrms = $amplify_uv"
 echo "vn_in_uvrms = $&total_uv"
 .endc
 

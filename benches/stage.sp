@@ -42,7 +42,8 @@ rinn   vinns vinn  50
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd) v(vsup) v(vrefs) v(vcm) v(pae) v(xdut.pse) v(xdut.pe)
-+    i(vsup) i(vref)
++    i(vsup) i(vref) @m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[id]
++    @m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8[id]
 tran 0.05n 825n
 write stage.raw
 .endc

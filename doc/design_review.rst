@@ -48,10 +48,11 @@ second reading of the plan and are checked here against the circuit.
        4.2 pF, and a cascode branch under I_tail/2 cuts off on a full-scale
        step.
      - Costs margin
-     - Cascode branches above half the tail current, C_ch's folding-node
-       plate kept on its node in S with only its output plate reset.
-     - stage bench at ±0.4 V, least branch current in E (design notes).
-       loop bench E margin.
+     - Cascode branches of 0.28 mA against a 0.44 mA tail, C_ch's
+       folding-node plate kept on its node in S with only its output plate
+       reset.
+     - stage bench at ±0.4 V prints branch_min_ua, the least NMOS cascode
+       current during E. loop bench E margin.
    * - R5
      - The trim step varies five times across the plan's window of A and
        A_x, so eight codes miss the spread or step too coarsely.
@@ -76,9 +77,10 @@ second reading of the plan and are checked here against the circuit.
      - In S the OTA outputs are shorted and lightly loaded, so the
        common-mode loop crosses over much higher than in E and L.
      - Stability unshown in S
-     - The loop bench holds S at codes 0 and 7 as well, and pm_cm_deg is the
-       worst over S, E and L.
-     - loop bench, pm_common_mode row.
+     - The CMFB now resets the OTA outputs to vcm and cmc to vcmb in S, so no
+       common-mode loop is closed in S and the light load there cannot ring.
+       pm_cm_deg is the worst over E and L at codes 0 and 7.
+     - loop bench, pm_common_mode row. stage bench output common mode.
    * - C2
      - A signed gain error passes a maximum however low the gain falls.
      - Rows pass a failing stage

@@ -56,6 +56,7 @@ def conversions(plot, skip=0):
             "vin": float(sample(time, vin_d, sampled - EDGE_GUARD)[0]),
             "vout": float(sample(time, vout_d, read - EDGE_GUARD)[0]),
             "e_end": float(e_samples[-1]),
+            "e_time": float(end_e),
             "e_left": residual(*e_samples),
         })
     return records, starts
@@ -65,7 +66,7 @@ def conversions(plot, skip=0):
 # Figures
 #------------------------------------------------------------------------------
 
-def figures(plot, skip=0):
+def figures(plot, skip=0, branches=()):
     records, starts = conversions(plot, skip)
     vin = np.array([record["vin"] for record in records])
     vout = np.array([record["vout"] for record in records])
@@ -84,6 +85,9 @@ def figures(plot, skip=0):
     if not residuals:
         raise MeasurementError("no level large enough for the E residual")
     result["e_residual_pct"] = max(residuals)
+
+    if branches:
+        result["branch_min_ua"] = 1e6 * least_in_e(plot, branches, records)
 
     begun = starts[starts < records[0]["sampled"]]
     if begun.size == 0:
@@ -104,3 +108,19 @@ def supply_power(plot, start, stop):
         delivered = -vector(plot, node) * vector(plot, source)
         total += mean_over(time, delivered, start, stop)
     return total
+
+
+def least_in_e(plot, names, records):
+    """Least of the named currents while pe is high, over the conversions."""
+    time = vector(plot, "time")
+    threshold = 0.5 * float(np.median(vector(plot, "v(vdd)")))
+    rises = crossings(time, vector(plot, "v(xdut.pe)"), threshold, "rise")
+    least = np.inf
+    for record in records:
+        start = rises[(rises > record["sampled"]) & (rises < record["read"])]
+        if start.size == 0:
+            raise MeasurementError("no E phase inside a conversion")
+        inside = (time > start[0]) & (time < record["e_time"])
+        for name in names:
+            least = min(least, float(np.min(np.abs(vector(plot, name)[inside]))))
+    return least

@@ -39,6 +39,8 @@ def synthetic(gain=2.0, tau=2e-9, supply_ma=1.0):
         "v(vinn)": 0.9 - vin / 2,
         "v(voutp)": 0.9 + vout / 2,
         "v(voutn)": 0.9 - vout / 2,
+        "branch_a": np.where(pe > 0.9, 250e-6 - 100e-6 * vin, 250e-6),
+        "branch_b": np.where(pe > 0.9, 250e-6 + 100e-6 * vin, 250e-6),
     }
 
 
@@ -75,3 +77,15 @@ def test_missing_phase_fails():
 def test_too_short_fails():
     with pytest.raises(MeasurementError):
         conversion.figures(synthetic(), skip=7)
+
+
+def test_least_branch_current_either_side():
+    result, _ = conversion.figures(synthetic(), skip=2, branches=("branch_a", "branch_b"))
+    assert result["branch_min_ua"] == pytest.approx(210.0, rel=1e-6)
+    result, _ = conversion.figures(synthetic(), skip=2, branches=("branch_b", "branch_a"))
+    assert result["branch_min_ua"] == pytest.approx(210.0, rel=1e-6)
+
+
+def test_missing_branch_fails():
+    with pytest.raises(ValueError):
+        conversion.figures(synthetic(), skip=2, branches=("branch_c",))
