@@ -14,6 +14,13 @@ from seclift import raw, stability, worst     # noqa: E402
 CONFIGURATIONS = [("E", 0), ("E", 7), ("L", 0), ("L", 7)]
 RUNS = ("dm_voltage", "dm_current", "cm_voltage", "cm_current")
 
+# E and L last 37.5 ns each, so loop behaviour below 1 MHz (time constants
+# over 160 ns, longer than a conversion) cannot act within a phase. Below
+# about 100 kHz the bench's 1 GOhm ties, which stand in for charge-held
+# nodes with no DC path, set the loop, and at code 7 they can leave a pair
+# of poles there in positive feedback. The margin is read from 1 MHz up.
+REFERENCE_HZ = 1e6
+
 
 def loop_gain(voltage_plot, current_plot, mode):
     sign = -1.0 if mode == "dm" else 1.0
@@ -36,10 +43,11 @@ def main():
         runs = dict(zip(RUNS, plots[4 * index:4 * index + 4]))
         for mode in ("dm", "cm"):
             frequency, loop = loop_gain(runs[f"{mode}_voltage"], runs[f"{mode}_current"], mode)
-            margin, crossing = stability.phase_margin(frequency, loop)
+            margin, crossing = stability.phase_margin(frequency, loop, REFERENCE_HZ)
+            at_reference = abs(loop[frequency >= REFERENCE_HZ][0])
             margins[mode][f"{phase} code {code}"] = margin
             print(f"{mode} {phase} code {code}: {margin:.1f} deg at {crossing / 1e6:.1f} MHz,"
-                  f" T(0) {abs(loop[0]):.1f}")
+                  f" |T| {at_reference:.1f} at 1 MHz")
 
     estimation = {k: v for k, v in margins["dm"].items() if k.startswith("E")}
     level_shift = {k: v for k, v in margins["dm"].items() if k.startswith("L")}

@@ -4,13 +4,27 @@ Seclift noise: sampled and amplified noise, an estimate from .noise
 *==============================================================================
 
 * ngspice has no periodic noise analysis. The sampled noise is taken as the
-* .noise of the differential summing node (inn - inp) in S, where the shared
-* vcmi and input sources cancel, and the amplify noise as the .noise of the
+* .noise in S of the charge on C_s and C_f over their sum, differential,
+* which is what the top plates hold when pse opens. The shared vcmi and
+* input sources cancel in it. The amplify noise is the .noise of the
 * differential output in L, halved. Both are integrated from 10 kHz, above
 * the poles of the DC aids.
 
 .include spice/seclift_stage.spice
 .include benches/held_fixture.inc
+
+*------------------------------------------------------------------------------
+* Sampled charge probe
+*------------------------------------------------------------------------------
+
+* High-impedance probes only, no load on the core. With C_s = C_f, q is
+* (inn - inp) - (bsp + bfp)/2 + (bsn + bfn)/2. The summing node alone also
+* carries the bottom plates' own noise, which the caps follow without any
+* change of charge, and read 112 uV against 64 uV of 2kT/C.
+eq1    q1    0     inn       xcore.bsp 0.5
+eq2    q2    q1    inn       xcore.bfp 0.5
+eq3    q3    q2    xcore.bsn inp       0.5
+eq4    q     q3    xcore.bfn inp       0.5
 
 .control
 set num_threads=1
@@ -29,7 +43,7 @@ alter vaidi dc = $&vcmi
 * An .op after each alter, because .noise straight after one stops ngspice
 * in CKTunsetup
 op
-noise v(inn, inp) vin dec 20 10k 10g
+noise v(q) vin dec 20 10k 10g
 let sample_uv = 1e6 * onoise_total
 set sample_uv = $&sample_uv
 

@@ -28,7 +28,7 @@ XDUT  a1 b1 on onb vdd 0 seclift_tg
 IT1   0 b1 10u
 
 RS2   src a2 50
-XOUT  a2 b2 on onb vdd 0 seclift_tg wn=48 wp=108 nfn=4 nfp=6
+XOUT  a2 b2 on onb vdd 0 seclift_tg wn=12 wp=27 nfn=1 nfp=2
 IT2   0 b2 10u
 
 RS3   src a3 50

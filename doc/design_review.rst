@@ -24,7 +24,7 @@ second reading of the plan and are checked here against the circuit.
        G² halves, so a low OTA gain gives 0.06 to 0.2 % after trim.
      - Blocks the main row
      - OTA gain of 46 dB or more, PMOS input pair for a small A_x drift,
-       C_LS of 0.7 pF. The drift estimate S·|ΔA_x/A_x|/G² is recorded in the
+       C_LS of 1.0 pF. The drift estimate S·|ΔA_x/A_x|/G² is recorded in the
        design notes.
      - axbeta at −40, 27 and 125 °C at tt, ss and ff (design notes, section
        2). trim rows at both temperature ends.
@@ -72,7 +72,7 @@ second reading of the plan and are checked here against the circuit.
      - Misses the CI aim
      - The trim bench steps the code within one transient and measures four
        codes. The budget is redone from measured times.
-     - CPU times in the design notes, section 4.
+     - CPU times in the design notes, section 5.
    * - C1
      - In S the OTA outputs are shorted and lightly loaded, so the
        common-mode loop crosses over much higher than in E and L.

@@ -9,9 +9,13 @@ from .gain import MeasurementError
 from .raw import vector
 from .waveform import crossings, mean_over, pair_edges, residual, sample
 
-# Spacing of the three samples that estimate what E leaves unsettled
-E_SPACING = 1.0e-9
-E_GUARD = 0.3e-9
+# Spacing of the three samples that estimate what E leaves unsettled. The
+# tail of E settles with about 4 ns at typical; at 1 ns spacing a 10 uV kick
+# of the clock edge 0.5 ns ahead of pe made the step ratio near 1 and read
+# five times the tail, while 2 ns and 3 ns agree to 2 %. The guard keeps the
+# last sample ahead of that kick.
+E_SPACING = 2.0e-9
+E_GUARD = 0.6e-9
 
 # Input and output are read this long before their edges cross mid-supply,
 # ahead of the switch's own feed-through

@@ -125,7 +125,12 @@ def _read_ascii(data, position, points, count, is_complex, path):
 
 
 def vector(plot, name):
+    """One vector by name. ngspice writes a saved device current such as
+    @m1[id] as i(@m1[id]) in some raw files, so a device parameter is also
+    looked up under that name."""
     key = name.lower()
-    if key not in plot:
-        raise RawError(f"vector {name} is not in the raw file")
-    return plot[key]
+    if key in plot:
+        return plot[key]
+    if key.startswith("@") and f"i({key})" in plot:
+        return plot[f"i({key})"]
+    raise RawError(f"vector {name} is not in the raw file")

@@ -15,22 +15,37 @@ def middlebrook(voltage_ratio, current_ratio):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first unity crossing of |T|.
+def phase_margin(frequency, loop, reference=None):
+    """Phase margin in degrees at the first unity crossing of |T| above the
+    reference frequency (the sweep's first point when none is given).
 
-    T is positive at low frequency for negative feedback, so the margin is
-    180 degrees plus the unwrapped phase at the crossing."""
+    Negative feedback holds T's phase between -135 and +45 degrees at the
+    reference, which takes in a flat gain (0 degrees) and an integrator
+    (-90 degrees); a sign slip moves it by 180 degrees and fails. The margin
+    is 180 degrees plus the phase at the crossing, unwrapped from the
+    reference."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if frequency.size < 3 or frequency.size != loop.size:
         raise MeasurementError("loop gain sweep too short")
     if not np.all(np.isfinite(loop)):
         raise MeasurementError("loop gain not finite")
+    start = 0
+    if reference is not None:
+        above = np.nonzero(frequency >= reference)[0]
+        if above.size == 0 or frequency[0] > reference:
+            raise MeasurementError(f"the sweep does not hold the reference {reference:g} Hz")
+        start = int(above[0])
+    frequency, loop = frequency[start:], loop[start:]
+    if frequency.size < 3:
+        raise MeasurementError("loop gain sweep too short above the reference")
     magnitude = np.abs(loop)
     if magnitude[0] <= 1.0:
-        raise MeasurementError("loop gain below 1 at the lowest frequency")
-    if loop[0].real <= 0.0:
-        raise MeasurementError("loop gain not positive at low frequency: positive feedback or a sign slip")
+        raise MeasurementError("loop gain below 1 at the reference frequency")
+    first = np.degrees(np.angle(loop[0]))
+    if not -135.0 < first < 45.0:
+        raise MeasurementError(f"loop phase {first:.0f} deg at the reference frequency:"
+                               " positive feedback or a sign slip")
     below = np.nonzero(magnitude <= 1.0)[0]
     if below.size == 0:
         raise MeasurementError("no unity crossing in the sweep")

@@ -17,9 +17,11 @@
 *------------------------------------------------------------------------------
 
 * C = 2 fF/um2 on (side + 0.15)^2
-* C_0 = 0.16 pF. The stage's gain error rises with C_ch at every corner
-* (about 0.02 % a pF at typical), so code 0 sits as low as the array allows.
-.param c0_side = 8.79
+* C_0 = 0.04 pF. With the output switch's charge cancelled, the trim point
+* crosses zero between codes 1 and 2 at every process corner with C_0 at
+* 0.16 pF, and mismatch samples sat above zero at code 0. The smaller C_0
+* moves the crossing up by one code.
+.param c0_side = 4.32
 * C_u = 0.12 pF
 .param cu_side = 7.60
 
@@ -68,8 +70,7 @@ XB2P  e2  e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * C_0
 XCP0  xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
-XOP0A pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XOP0B pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XOP0  pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
 XRP0  pp0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
 
 * bit 0
@@ -100,8 +101,7 @@ XRP4  pp4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
 *------------------------------------------------------------------------------
 
 XCN0  xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
-XON0A pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XON0B pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+XON0  pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
 XRN0  pn0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
 
 XCN1  xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}

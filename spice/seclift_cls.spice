@@ -21,9 +21,13 @@
 * Positive side
 *------------------------------------------------------------------------------
 
-* 470 ohm worst at the slow corner. The OTA output is a current source, so
-* this is no loop pole, and its gate capacitance on oa slows L.
-XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=24 wp=54 nfn=2 nfp=3
+* 0.94 kohm worst at the slow corner. The OTA output is a current source, so
+* this is no loop pole. The channel charge this gate leaves on voutp when E
+* ends is held on C_LS in L, and the OTA's finite gain turned it into
+* +0.04 % of gain error at 24/54. The half-size dummy below takes the
+* voutp half of that charge back as pe falls.
+XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=12 wp=27 nfn=1 nfp=2
+XDMP  voutp voutp peb pe  vdd vss seclift_tg wn=6  wp=13.5 nfn=1 nfp=1
 
 XCLSP lpp   voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 
@@ -41,7 +45,8 @@ XRSP  voutp vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 * Negative side
 *------------------------------------------------------------------------------
 
-XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=24 wp=54 nfn=2 nfp=3
+XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=12 wp=27 nfn=1 nfp=2
+XDMN  voutn voutn peb pe  vdd vss seclift_tg wn=6  wp=13.5 nfn=1 nfp=1
 XCLSN lpn   voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 XLEN  lpn   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
 XLSN  lpn   vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2

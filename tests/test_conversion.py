@@ -62,8 +62,8 @@ def test_low_gain_reads_as_a_positive_error():
 def test_e_residual_of_slow_settling():
     tau = 4e-9
     result, _ = conversion.figures(synthetic(tau=tau), skip=2)
-    # E lasts 36.5 ns to pe falling, the last sample 0.3 ns before it
-    expected = 100.0 * np.exp(-(36.5e-9 - 0.3e-9) / tau)
+    # E lasts 36.5 ns to pe falling, the last sample the guard before it
+    expected = 100.0 * np.exp(-(36.5e-9 - conversion.E_GUARD) / tau)
     assert result["e_residual_pct"] == pytest.approx(expected, rel=0.05)
 
 

@@ -45,6 +45,17 @@ def test_missing_vector_fails(tmp_path):
         raw.vector(raw.last(path), "v(in)")
 
 
+def test_device_current_under_either_name(tmp_path):
+    path = tmp_path / "f.raw"
+    write_binary(path, ["time", "i(@m.x1.m1[id])", "@m.x2.m1[id]"],
+                 [[0.0, 2e-4, -3e-4]])
+    plot = raw.last(path)
+    assert raw.vector(plot, "@m.x1.m1[id]") == pytest.approx([2e-4])
+    assert raw.vector(plot, "@m.x2.m1[id]") == pytest.approx([-3e-4])
+    with pytest.raises(raw.RawError):
+        raw.vector(plot, "@m.x3.m1[id]")
+
+
 def test_cut_file_fails(tmp_path):
     path = tmp_path / "d.raw"
     write_binary(path, ["time", "v(out)"], [[0.0, 1.0], [1.0, 2.0]], cut=8)

@@ -36,6 +36,33 @@ def test_inverted_loop_fails():
         stability.phase_margin(FREQUENCY, -two_pole(1000.0, 1e5, 1e8))
 
 
+def test_reference_above_a_low_frequency_pair():
+    # An integrator crossing at 30 MHz, with a pole at 100 kHz and a right
+    # half-plane zero at 1 MHz that put it in positive feedback below them,
+    # as the 1 GOhm ties of a held-phase bench can
+    s = 1j * FREQUENCY
+    loop = 3e7 / s * (s - 1e6) / (s + 1e5)
+    with pytest.raises(MeasurementError):
+        stability.phase_margin(FREQUENCY, loop)
+    margin, crossing = stability.phase_margin(FREQUENCY, loop, reference=1e6)
+    expected = 180.0 - 90.0 + (180.0 - np.degrees(np.arctan(30.0))) - np.degrees(np.arctan(300.0))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossing == pytest.approx(3e7, rel=0.02)
+
+
+def test_inverted_integrator_fails():
+    s = 1j * FREQUENCY
+    with pytest.raises(MeasurementError):
+        stability.phase_margin(FREQUENCY, -2 * np.pi * 3e7 / s, reference=1e6)
+
+
+def test_reference_outside_the_sweep_fails():
+    with pytest.raises(MeasurementError):
+        stability.phase_margin(FREQUENCY, two_pole(1000.0, 1e5, 1e8), reference=1e2)
+    with pytest.raises(MeasurementError):
+        stability.phase_margin(FREQUENCY, two_pole(1000.0, 1e5, 1e8), reference=1e11)
+
+
 def test_no_crossing_fails():
     with pytest.raises(MeasurementError):
         stability.phase_margin(FREQUENCY, 1000.0 * np.ones_like(FREQUENCY))

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side, C_LS is 1.0 pF per side, and C_ch is C_0 + code·C_u with C_0 = 0.16 pF and C_u = 0.12 pF. Every switch is a low-threshold transmission gate. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
+The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side, C_LS is 1.0 pF per side, and C_ch is C_0 + code·C_u with C_0 = 0.04 pF and C_u = 0.12 pF. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
 
 Figures in these notes come from the schematic. Each names the bench and the corner that made it.
 
@@ -14,16 +14,16 @@ FIGURES_AXBETA
 
 The sweep below is the R_on of seclift_tg at its default 16/36 µm (the sampling switch) and at the sizes used elsewhere, from benches/switch_ron.sp at the slow corner (ss, −40 °C, 1.62 V), in ohms. The worst point lies near 0.86 V, where both devices are weak. The project row switch_ron holds the default gate to 900 Ω there.
 
-| V | 16/36 (default) | 24/54 (output, E) | 8/18 | 4/9 |
+| V | 16/36 (default) | 12/27 (output, E) | 8/18 | 4/9 |
 |---|---|---|---|---|
-| 0.41 | 66 | 44 | 133 | 280 |
-| 0.61 | 115 | 76 | 232 | 514 |
-| 0.81 | 562 | 368 | 1149 | 2717 |
-| 0.86 | 701 | 470 | 1397 | 2846 |
-| 1.01 | 369 | 248 | 736 | 1451 |
-| 1.21 | 205 | 136 | 411 | 819 |
+| 0.41 | 66 | 88 | 133 | 280 |
+| 0.61 | 115 | 153 | 232 | 514 |
+| 0.81 | 562 | 752 | 1149 | 2717 |
+| 0.86 | 701 | 932 | 1397 | 2846 |
+| 1.01 | 369 | 492 | 736 | 1451 |
+| 1.21 | 205 | 273 | 411 | 819 |
 
-The 24/54 column was not swept on its own. It is the bench's 48/108 sweep doubled, because the 24/54 gate is half as many fingers of the same width.
+The run was `signoff sim signoff/seclift.toml switch_ron --corner slow` on this release.
 
 ## 4 Simulation tolerances
 
@@ -60,3 +60,8 @@ Each failure met so far is listed with its cause and fix.
 13. abc mapped a power-gating buffer (lpflow_isobufsrc) into the sequencer. Synthesis now excludes the lpflow and probe cells.
 14. ngspice does not read a `*` after an instance as a comment, so device comments use `$`.
 15. In batch mode with a control block, ngspice evaluates `.meas` lines a second time, and every `param=` measure failed on that pass. The clock generator deck ends its control block with `quit`.
+16. The trim code range did not bracket zero. At every code and corner the gain sat 0.005 % to 0.049 % above 2 at the trim point, and C_ch moved it only 0.017 % over the seven codes. Doubling E and L with a 40 MHz clock left the error unchanged (0.0349 % against 0.0339 % at typical, code 4), so it was charge and not settling. Removing the next-stage load, shrinking the top-plate switch and lowering the source resistance each moved it by under 0.005 %, while halving the output switch (oap to voutp, open in L) removed 0.019 %. That gate is a 24/54 µm transmission gate whose channel charge grows with the output level on both devices. The charge it leaves on voutp when E ends is held on C_LS in L, so the OTA output must stand off by that amount and the finite gain turns it into gain error. The output switch is now 12/27 µm with a 6/13.5 µm dummy on voutp, clocked in antiphase, which takes back the voutp half of the charge. The error at code 4, typical, fell from +0.034 % to −0.0005 % (stage bench at 27 °C), and C_0 was lowered from 0.16 to 0.04 pF so that the crossing sits mid-range.
+17. At slow, 125 °C and code 7, the loop bench's level-shift loop gain was negative at 10 kHz and the margin measure stopped. The loop is a clean integrator from 300 kHz up (−90° at 1 MHz, 35 MHz crossing), and the pole pair below 100 kHz comes from the 1 GΩ ties that stand in for charge-held nodes. A phase of 37.5 ns cannot act below 1 MHz, so the margin is now read from 1 MHz up, with the sign checked there.
+18. The E residual first read 0.064 % at typical from three samples 1 ns apart. The last 4 ns of E settle with about 4 ns, and a 10 µV kick from the clock edge 0.5 ns ahead of pe made the step ratio near 1, which read five times the tail. The samples are now 2 ns apart and end 0.6 ns ahead of pe. With 2 ns and 3 ns spacing the estimates agree within 2 %, at 0.0118 % for the design before item 16.
+19. In the signoff run ngspice wrote the saved branch currents as i(@m...[id]) rather than @m...[id], so the stage bench's post stopped on a missing vector. The raw reader now looks a device parameter up under both names.
+20. The noise bench first took the sampled noise as the .noise of the differential summing node in S, 112 µV. That node also carries the bottom plates' own noise, which the capacitors follow without any change of charge, so it is not what the top plates hold when pse opens. The bench now reads the charge on C_s and C_f over their sum through high-impedance probes, 58 µV at typical, against 61 µV for 2kT over the 2.2 pF on each summing node (noise bench, schematic, an estimate from .noise).
