@@ -57,7 +57,10 @@ second reading of the plan and are checked here against the circuit.
      - The trim step varies five times across the plan's window of A and
        A_x, so eight codes miss the spread or step too coarsely.
      - Misses the bracket row
-     - C_0 and C_u set from the axbeta figures at the three process corners.
+     - C_u and the code range checked against the axbeta spread of the
+       balance C_ch at the three process corners, and C_0 placed from the
+       trim bench's code scans at 27 °C on each process (design notes,
+       section 2).
      - trim_brackets_zero at every corner, trim rows under mismatch.
    * - R6
      - Function and start-up rows never reach hot at low supply, and the

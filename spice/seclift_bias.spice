@@ -63,14 +63,23 @@ XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.18 nf=4 ad=0.58 as
 * CMFB level (vcmb)
 *------------------------------------------------------------------------------
 
-* Half-circuit replica of the OTA at 1/25 of a load, cascode and two sink
-* fingers. The cmc finger is diode-connected through the cascode, so vcmb is
-* the level at which the OTA sinks balance the loads and half the tail.
+* Half-circuit replica of one OTA side at 1/25 of its sinks: a load finger
+* through its cascodes and a tail finger through a pair device on vcmi both
+* land on the folding node, as in the OTA, and two fixed and two cmc sink
+* fingers take them. The cmc fingers are diode-connected through the n
+* cascode, so vcmb is the level at which one OTA side balances.
+*
+* Keep the tail finger and its pair device. Without them the sinks see no
+* share of the tail, whose drain sits 0.3 V closer to vdd than the loads'
+* at ff, 1.98 V and 0.3 V further at ss, 1.62 V; cmc then missed vcmb by
+* 9 mV and the output common mode by 25 mV in each of E and L.
 XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one load finger
 XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25      ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one p cascode finger
 XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25      ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one n cascode finger
-XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5       ad=0.35 as=0.35 pd=2.98  ps=2.98   $ one fixed sink finger
-XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5       ad=0.35 as=0.35 pd=2.98  ps=2.98   $ one cmc sink finger
+XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two fixed sink fingers
+XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two cmc sink fingers
+XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one tail finger
+XF7   xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=6.8 l=0.18      ad=1.97 as=1.97 pd=14.18 ps=14.18  $ pair density, 10 uA as 7.3 uA in 5 um
 
 *------------------------------------------------------------------------------
 * Wire load estimates

@@ -8,7 +8,33 @@ Figures in these notes come from the schematic. Each names the bench and the cor
 
 ## 2 Block figures
 
-FIGURES_AXBETA
+The axbeta bench holds the OTA in the amplify configuration with the bias block and prints the open-loop gain A, the folding-node gain A_x, G = Aβ, S = C_ch·A_x·β/C_LS and the C_ch that balances the charge (the letter's eq. 7). The table below is from `signoff sim signoff/seclift.toml axbeta --corner typical,slow,fast --at temp=-40,27,125` on this release, at each corner's own supply (1.8, 1.62 and 1.98 V). The last column is the drift after a trim at 27 °C, S·|ΔA_x/A_x|/G², taken from each temperature end to 27 °C on the same corner.
+
+| Corner | Temperature | A (dB) | A_x | G | S | Balance C_ch (fF) | GBW (MHz) | Drift S·|ΔA_x/A_x|/G² |
+|---|---|---|---|---|---|---|---|---|
+| Typical | -40 °C | 55.0 | 7.97 | 258 | 2.34 | 579 | 141 | 3.5e-05 % |
+| Typical | 27 °C | 54.5 | 8.05 | 246 | 2.37 | 568 | 117 | (trim point) |
+| Typical | 125 °C | 53.3 | 8.00 | 214 | 2.37 | 570 | 94 | 3.4e-05 % |
+| Slow | -40 °C | 54.6 | 8.11 | 248 | 2.38 | 566 | 123 | 1.6e-04 % |
+| Slow | 27 °C | 54.0 | 8.46 | 230 | 2.49 | 531 | 102 | (trim point) |
+| Slow | 125 °C | 52.0 | 8.71 | 184 | 2.58 | 508 | 83 | 2.3e-04 % |
+| Fast | -40 °C | 55.0 | 7.74 | 258 | 2.27 | 604 | 162 | 1.8e-05 % |
+| Fast | 27 °C | 54.7 | 7.70 | 251 | 2.27 | 605 | 133 | (trim point) |
+| Fast | 125 °C | 53.9 | 7.49 | 229 | 2.21 | 625 | 107 | 1.2e-04 % |
+
+The drift stays under 0.0003 %, so finding R1 of the review table does not bind at G near 250. A_x moves by 4.1 % at most over temperature (slow corner).
+
+The balance C_ch spans 508 to 625 fF over every corner and temperature, and 531 to 605 fF at 27 °C across process (74 fF). The code range, 7·C_u = 0.84 pF with C_u = 0.12 pF, is more than ten times that spread. It is that wide because the gain error does not cross zero at the balance C_ch, as the plan's analysis of λ = −1 predicts, and because charges that the block analysis does not hold (item 16 of section 6) move the crossing by process and by mismatch sample. C_0 was therefore placed from the trim bench's own code scans at 27 °C and 1.8 V on each process, so that code 0 lies below zero and code 7 above it at every process corner.
+
+The code scans below are the signed gain errors at the trim point (27 °C, 1.8 V) that the trim bench printed in the run `signoff run signoff/seclift.toml` on this release, in percent. The trim bench steps codes 0 and 7, the interpolated code and its neighbour within one transient.
+
+| Process | Code 0 | Codes near zero | Code 7 | Chosen code |
+|---|---|---|---|---|
+| tt | −0.0064 | −0.0000 (2), +0.0016 (3) | +0.0083 | 2 |
+| ss | −0.0136 | +0.0031 (3), +0.0054 (4) | +0.0115 | 3 |
+| ff | −0.0043 | −0.0001 (2), +0.0013 (3) | +0.0070 | 2 |
+
+The range brackets zero at every process corner with 0.0043 % of margin at least. Under mismatch it does not. Of the six fixed-seed samples at tt, two sit above zero at code 0 (+0.0121 % and +0.0008 %) and one below it at code 7 (−0.0033 %), because the sample-to-sample spread of about ±0.015 % is as wide as the whole code range. After trim those samples still meet the 0.08 % row (0.029 % at worst), but a larger C_u, or a smaller mismatch term, is needed for the trim to reach zero on every sample. The bracket row is judged without samples.
 
 ## 3 Switch on-resistance
 
@@ -39,7 +65,21 @@ The halved tolerance moves the error by 0.00002 % at most. A tighter set (vntol 
 
 ## 5 CPU time
 
-FIGURES_CPU
+The times below are the wall times of each single-threaded ngspice run in the run `signoff run signoff/seclift.toml` on this release, on 8 cores that were all busy (a ninth and tenth run of another job shared them). With one thread a run and no idle core, wall time stands for CPU time.
+
+| Bench | Runs | Mean per run | Total |
+|---|---|---|---|
+| trim | 18 | 9.1 min | 164 min |
+| stage | 7 | 5.5 min | 38 min |
+| startup | 6 | 2.9 min | 17 min |
+| loop | 6 | 2.3 min | 14 min |
+| axbeta | 6 | 30 s | 3 min |
+| noise | 1 | 35 s | 0.6 min |
+| clkgen and switch_ron | 4 | 25 s | 1.2 min |
+
+One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. Build and tests add under a minute, so the whole CI run is estimated at 31 min from these figures.
+
+The plan's budget of 110 CPU minutes assumed 2 min a stage run and 4 min a trim run. The measured total is 238 CPU minutes, of which the trim runs take 69 %. At 8 cores that fills 30 minutes before the model (6 min a run), the flow (5 min) and the planted faults are added. The redone budget therefore moves CPU out of the trim bench: its 12 mismatch runs can step the codes from a shorter warm-up, and the planted faults must aim at the short benches (axbeta, loop and noise, under 1 min each) and the model, as the plan says. Until then the CI run will exceed the 30-minute aim by the model and flow times.
 
 ## 6 Design failures
 
