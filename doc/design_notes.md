@@ -77,7 +77,7 @@ The times below are the wall times of each single-threaded ngspice run in the ru
 | noise | 1 | 35 s | 0.6 min |
 | clkgen and switch_ron | 4 | 25 s | 1.2 min |
 
-One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. Build and tests add under a minute, so the whole CI run is estimated at 31 min from these figures.
+One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 27.4 min on the same 8 cores, of which the spec check took 27.3 min. Two runs of another job shared the cores during both runs.
 
 The plan's budget of 110 CPU minutes assumed 2 min a stage run and 4 min a trim run. The measured total is 238 CPU minutes, of which the trim runs take 69 %. At 8 cores that fills 30 minutes before the model (6 min a run), the flow (5 min) and the planted faults are added. The redone budget therefore moves CPU out of the trim bench: its 12 mismatch runs can step the codes from a shorter warm-up, and the planted faults must aim at the short benches (axbeta, loop and noise, under 1 min each) and the model, as the plan says. Until then the CI run will exceed the 30-minute aim by the model and flow times.
 
