@@ -63,23 +63,27 @@ XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.18 nf=4 ad=0.58 as
 * CMFB level (vcmb)
 *------------------------------------------------------------------------------
 
-* Half-circuit replica of one OTA side at 1/25 of its sinks: a load finger
-* through its cascodes and a tail finger through a pair device on vcmi both
-* land on the folding node, as in the OTA, and two fixed and two cmc sink
-* fingers take them. The cmc fingers are diode-connected through the n
-* cascode, so vcmb is the level at which one OTA side balances.
+* Half-circuit replica of one OTA side at 1/12.5 of its sinks, in the OTA's
+* own finger widths. As in the OTA, a load path through both cascodes and a
+* tail share through pair fingers on vcmi meet at the folding node, where
+* fixed and cmc sinks take them. The cmc sinks are diode-connected through
+* the n cascode, so vcmb is the level at which one OTA side balances.
 *
-* Keep the tail finger and its pair device. Without them the sinks see no
-* share of the tail, whose drain sits 0.3 V closer to vdd than the loads'
-* at ff, 1.98 V and 0.3 V further at ss, 1.62 V; cmc then missed vcmb by
-* 9 mV and the output common mode by 25 mV in each of E and L.
-XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one load finger
-XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25      ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one p cascode finger
-XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25      ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one n cascode finger
-XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two fixed sink fingers
-XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two cmc sink fingers
-XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one tail finger
-XF7   xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=6.8 l=0.18      ad=1.97 as=1.97 pd=14.18 ps=14.18  $ pair density, 10 uA as 7.3 uA in 5 um
+* Keep four fingers a sink. With one finger a sink, cmc sat 9 mV off vcmb
+* at ss and ff against the fifty-finger OTA sinks, with two 3.3 mV and with
+* four 1.7 mV.
+XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two load fingers
+XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two p cascode fingers
+XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16  ps=9.16   $ two n cascode fingers
+XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four fixed sink fingers
+XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four cmc sink fingers
+XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two tail fingers, the half-tail share
+XF7   xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=15  l=0.18 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ three pair fingers, nearest the pair's 7.3 uA a finger
+
+* Hold vcmb on 1 pF. It is sampled onto cmc and the refresh caps as ps falls,
+* just after pse has kicked vcmi 0.17 V up, and the tail share follows vcmi.
+* On its wire alone vcmb swung 8 mV within that edge at ff, 125 C.
+XCMB  vcmb  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, as a C_s unit
 
 *------------------------------------------------------------------------------
 * Wire load estimates

@@ -105,3 +105,4 @@ Each failure met so far is listed with its cause and fix.
 18. The E residual first read 0.064 % at typical from three samples 1 ns apart. The last 4 ns of E settle with about 4 ns, and a 10 µV kick from the clock edge 0.5 ns ahead of pe made the step ratio near 1, which read five times the tail. The samples are now 2 ns apart and end 0.6 ns ahead of pe. With 2 ns and 3 ns spacing the estimates agree within 2 %, at 0.0118 % for the design before item 16.
 19. In the signoff run ngspice wrote the saved branch currents as i(@m...[id]) rather than @m...[id], so the stage bench's post stopped on a missing vector. The raw reader now looks a device parameter up under both names.
 20. The noise bench first took the sampled noise as the .noise of the differential summing node in S, 112 µV. That node also carries the bottom plates' own noise, which the capacitors follow without any change of charge, so it is not what the top plates hold when pse opens. The bench now reads the charge on C_s and C_f over their sum through high-impedance probes, 58 µV at typical, against 61 µV for 2kT over the 2.2 pF on each summing node (noise bench, schematic, an estimate from .noise).
+21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. The vcmb replica carried no share of the tail, whose drain sits 0.3 V closer to vdd than the loads' at ff and 1.98 V, and 0.3 V further at ss and 1.62 V. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink so that its devices shift with process as the OTA's do, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. The startup figure fell to 31 mV at worst with the tail share alone and to 21 mV at worst (fast, 125 °C) with the rest (startup bench at every corner, schematic).
