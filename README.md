@@ -22,25 +22,25 @@ A conversion takes eight 12.5 ns slots: S (sample, slots 0 and 1), E (estimate, 
 
 ## 2 Results
 
-The table below lists the schematic figures of the run `make signoff` (`signoff run signoff/seclift.toml`) on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every figure comes from the schematic, as no layout is drawn yet. Rows not met stand in signoff/pending with their best figure.
+The table below lists the schematic figures of `signoff run signoff/seclift.toml` as `bash .ci/run` ran it on a clean clone of this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every figure comes from the schematic, as no layout is drawn yet. Rows not met stand in signoff/pending with their best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error after trim, code held | ≤ 0.08 % | 0.032 % | slow, 125 °C | met |
-| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.029 % | typical, −40 °C, sample 2 | met |
-| Gain error after trim (stretch) | ≤ 0.04 % | 0.032 % | slow, 125 °C | met |
-| Code range brackets zero at the trim point | ≥ 0 % | 0.0043 % | fast | met |
+| Gain error after trim, code held | ≤ 0.08 % | 0.060 % | slow, 125 °C | met |
+| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.016 % | typical, −40 °C, sample 6 | met |
+| Gain error after trim (stretch) | ≤ 0.04 % | 0.060 % | slow, 125 °C | missed |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0058 % | fast | met |
 | Balance C_ch, positive | ≥ 0 fF | 508 fF | slow, 125 °C | met |
 | Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | fast, 125 °C | met |
-| Function, typical | ≤ 4 mV | 0.011 mV | typical | met |
-| Function, every corner | ≤ 4 mV | 0.149 mV | fast, 125 °C | met |
+| Function, typical | ≤ 4 mV | 0.010 mV | typical | met |
+| Function, every corner | ≤ 4 mV | 0.148 mV | fast, 125 °C | met |
 | Phase margin, level shift | ≥ 60° | 88.0° | fast, −40 °C | met |
 | Phase margin, estimation | ≥ 45° | 86.7° | fast, −40 °C | met |
-| Phase margin, common mode | ≥ 45° | 67.7° | slow, −40 °C | met |
-| Start-up, output common mode | ≤ 25 mV | 30.6 mV | fast, −40 °C | missed |
-| Power at 10 MS/s | ≤ 2.2 mW | 2.10 mW | typical | met |
+| Phase margin, common mode | ≥ 45° | 68.0° | slow, −40 °C | met |
+| Start-up, output common mode | ≤ 25 mV | 21.1 mV | fast, 125 °C | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.14 mW | typical | met |
 | Input-referred noise (estimate from .noise) | ≤ 150 µV | 120 µV | typical | met |
-| E residual | ≤ 0.02 % | 0.0058 % | typical | met |
+| E residual | ≤ 0.02 % | 0.0057 % | typical | met |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | met |
 | Model agreement, SNDR, logic bench, reset test, flow | | | | not built |
 

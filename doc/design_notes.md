@@ -26,15 +26,15 @@ The drift stays under 0.0003 %, so finding R1 of the review table does not bind 
 
 The balance C_ch spans 508 to 625 fF over every corner and temperature, and 531 to 605 fF at 27 °C across process (74 fF). The code range, 7·C_u = 0.84 pF with C_u = 0.12 pF, is more than ten times that spread. It is that wide because the gain error does not cross zero at the balance C_ch, as the plan's analysis of λ = −1 predicts, and because charges that the block analysis does not hold (item 16 of section 6) move the crossing by process and by mismatch sample. C_0 was therefore placed from the trim bench's own code scans at 27 °C and 1.8 V on each process, so that code 0 lies below zero and code 7 above it at every process corner.
 
-The code scans below are the signed gain errors at the trim point (27 °C, 1.8 V) that the trim bench printed in the run `signoff run signoff/seclift.toml` on this release, in percent. The trim bench steps codes 0 and 7, the interpolated code and its neighbour within one transient.
+The code scans below are the signed gain errors at the trim point (27 °C, 1.8 V) that the trim bench printed when `bash .ci/run` ran on a clean clone of this release, in percent. The trim bench steps codes 0 and 7, the interpolated code and its neighbour within one transient.
 
 | Process | Code 0 | Codes near zero | Code 7 | Chosen code |
 |---|---|---|---|---|
-| tt | −0.0064 | −0.0000 (2), +0.0016 (3) | +0.0083 | 2 |
-| ss | −0.0136 | +0.0031 (3), +0.0054 (4) | +0.0115 | 3 |
-| ff | −0.0043 | −0.0001 (2), +0.0013 (3) | +0.0070 | 2 |
+| tt | −0.0363 | −0.0047 (4), +0.0021 (5) | +0.0154 | 5 |
+| ss | −0.0413 | −0.0066 (3), +0.0018 (4) | +0.0251 | 4 |
+| ff | −0.0406 | −0.0002 (6), +0.0058 (7) | +0.0058 | 6 |
 
-The range brackets zero at every process corner with 0.0043 % of margin at least. Under mismatch it does not. Of the six fixed-seed samples at tt, two sit above zero at code 0 (+0.0121 % and +0.0008 %) and one below it at code 7 (−0.0033 %), because the sample-to-sample spread of about ±0.015 % is as wide as the whole code range. After trim those samples still meet the 0.08 % row (0.029 % at worst), but a larger C_u, or a smaller mismatch term, is needed for the trim to reach zero on every sample. The bracket row is judged without samples.
+The range brackets zero at every process corner, with 0.0058 % of margin at the fast corner. All six fixed-seed mismatch samples at tt bracket zero too, at codes 4 to 7. C_0 was set to 0.04 pF when the crossing sat between codes 1 and 2 (−0.0064 % at code 0 and +0.0083 % at code 7 at tt). The last change to the vcmb replica (item 21 of section 6) moved the output common mode in E and L and, with it, the trim point by about −0.03 %, so the crossing now sits near the top of the range. C_0 must go back up toward 0.16 pF to center it, which was not run in this release.
 
 ## 3 Switch on-resistance
 
@@ -65,7 +65,7 @@ The halved tolerance moves the error by 0.00002 % at most. A tighter set (vntol 
 
 ## 5 CPU time
 
-The times below are the wall times of each single-threaded ngspice run in the run `signoff run signoff/seclift.toml` on this release, on 8 cores that were all busy (a ninth and tenth run of another job shared them). With one thread a run and no idle core, wall time stands for CPU time.
+The times below are the wall times of each single-threaded ngspice run in a whole `signoff run signoff/seclift.toml` on this release's design one bias change before the last (item 21 of section 6), on 8 cores that were all busy (a ninth and tenth run of another job shared them). With one thread a run and no idle core, wall time stands for CPU time.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
@@ -77,7 +77,7 @@ The times below are the wall times of each single-threaded ngspice run in the ru
 | noise | 1 | 35 s | 0.6 min |
 | clkgen and switch_ron | 4 | 25 s | 1.2 min |
 
-One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 27.4 min on the same 8 cores, of which the spec check took 27.3 min. Two runs of another job shared the cores during both runs.
+One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 27.4 min on the same 8 cores for that design and 27.2 min for the final one, of which the spec check took 27.1 min. Two runs of another job shared the cores during the first two of these runs.
 
 The plan's budget of 110 CPU minutes assumed 2 min a stage run and 4 min a trim run. The measured total is 238 CPU minutes, of which the trim runs take 69 %. At 8 cores that fills 30 minutes before the model (6 min a run), the flow (5 min) and the planted faults are added. The redone budget therefore moves CPU out of the trim bench: its 12 mismatch runs can step the codes from a shorter warm-up, and the planted faults must aim at the short benches (axbeta, loop and noise, under 1 min each) and the model, as the plan says. Until then the CI run will exceed the 30-minute aim by the model and flow times.
 
@@ -105,4 +105,4 @@ Each failure met so far is listed with its cause and fix.
 18. The E residual first read 0.064 % at typical from three samples 1 ns apart. The last 4 ns of E settle with about 4 ns, and a 10 µV kick from the clock edge 0.5 ns ahead of pe made the step ratio near 1, which read five times the tail. The samples are now 2 ns apart and end 0.6 ns ahead of pe. With 2 ns and 3 ns spacing the estimates agree within 2 %, at 0.0118 % for the design before item 16.
 19. In the signoff run ngspice wrote the saved branch currents as i(@m...[id]) rather than @m...[id], so the stage bench's post stopped on a missing vector. The raw reader now looks a device parameter up under both names.
 20. The noise bench first took the sampled noise as the .noise of the differential summing node in S, 112 µV. That node also carries the bottom plates' own noise, which the capacitors follow without any change of charge, so it is not what the top plates hold when pse opens. The bench now reads the charge on C_s and C_f over their sum through high-impedance probes, 58 µV at typical, against 61 µV for 2kT over the 2.2 pF on each summing node (noise bench, schematic, an estimate from .noise).
-21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. The vcmb replica carried no share of the tail, whose drain sits 0.3 V closer to vdd than the loads' at ff and 1.98 V, and 0.3 V further at ss and 1.62 V. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink so that its devices shift with process as the OTA's do, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. The startup figure fell to 31 mV at worst with the tail share alone and to 21 mV at worst (fast, 125 °C) with the rest (startup bench at every corner, schematic).
+21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. Most of that offset came from the vcmb replica's single 1.2 µm sink fingers, which the kit's ss and ff models shifted about 5 mV more than the OTA's fifty-finger sinks. With only those sinks redrawn at the OTA's geometry, the offset fell from ±8.7 mV to ±1.6 mV in an axbeta run. The replica also carried no share of the tail, which left about 1.6 mV of the opposite sign. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. cmc now sits within 1.8 mV of vcmb at every corner (axbeta), and the startup figure fell to 21 mV at worst (fast, 125 °C). The startup bench reads the output exactly as pae crosses mid-supply, where the next stage's switch adds a spike of 5 to 8 mV at the fast corner, so the figure is pessimistic by that much.
