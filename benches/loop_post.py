@@ -47,7 +47,7 @@ def main():
             at_reference = abs(loop[frequency >= REFERENCE_HZ][0])
             margins[mode][f"{phase} code {code}"] = margin
             print(f"{mode} {phase} code {code}: {margin:.1f} deg at {crossing / 1e6:.1f} MHz,"
-                  f" |T| {at_reference:.1f} at 1 MHz")
+                  f" |T| {at_reference:.1f} at {REFERENCE_HZ / 1e6:g} MHz")
 
     estimation = {k: v for k, v in margins["dm"].items() if k.startswith("E")}
     level_shift = {k: v for k, v in margins["dm"].items() if k.startswith("L")}

@@ -17,10 +17,9 @@
 *------------------------------------------------------------------------------
 
 * C = 2 fF/um2 on (side + 0.15)^2
-* C_0 = 0.04 pF. With the output switch's charge cancelled, the trim point
-* crosses zero between codes 1 and 2 at every process corner with C_0 at
-* 0.16 pF, and mismatch samples sat above zero at code 0. The smaller C_0
-* moves the crossing up by one code.
+* C_0 = 0.04 pF. It was set when the trim point crossed zero between codes
+* 1 and 2 with C_0 at 0.16 pF. The later vcmb replica moved the crossing to
+* codes 4 to 7, so C_0 is now due to go back up.
 .param c0_side = 4.32
 * C_u = 0.12 pF
 .param cu_side = 7.60
