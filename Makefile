@@ -8,11 +8,11 @@ CONFIG  := signoff/seclift.toml
 CORNER  ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build seq test signoff bench clean
+.PHONY: all build seq layout layout-png test signoff bench crossings mismatch scans clean
 
 all: build
 
-build: seq
+build: seq layout
 
 #------------------------------------------------------------------------------
 # Sequencer
@@ -32,6 +32,25 @@ build/seclift_seq.spice: rtl/seclift_seq.sv rtl/seclift_seq.ys rtl/write_spice.p
 	    $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
 #------------------------------------------------------------------------------
+# Drawn core
+#------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := seclift_ota seclift_chch seclift_cls
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Each script checks its own DRC count and exits non-zero on an error
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+layout-png: layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON) doc/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png; \
+	done
+
+#------------------------------------------------------------------------------
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
@@ -43,6 +62,29 @@ signoff: build
 
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+#------------------------------------------------------------------------------
+# Recorded sweeps outside CI
+#------------------------------------------------------------------------------
+
+CROSSINGS       := ff_low_hot,ss_high,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := axbeta switch_ron clkgen loop startup
+
+# Each block's shortest bench at the corners that CI does not reach
+crossings: build
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --samples 0 --out build/crossings/$$bench \
+	        | tee build/crossings/$$bench.log || exit 1; \
+	done
+
+# The trim bench over 30 fixed-seed mismatch samples at typical, 27 C
+mismatch: build
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 30 --at temp=27 \
+	    --out build/mismatch/run | tee build/mismatch/trim.log
+	$(PYTHON) benches/trim_table.py build/mismatch/run > build/mismatch/table.md
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ axbeta -- OTA gain, folding-node gain and charge-balance figures
 * axbeta.sp -- OTA gain, folding-node gain and charge-balance figures
 *==============================================================================
 
-.param cs=1p cf=1p cl=1p cls=1p cch=0.64p
+.param cs=1p cf=1p cl=1p cls=1p cch=0.64p cu=0.12p
 
 *------------------------------------------------------------------------------
 * E-phase load
@@ -16,7 +16,7 @@ axbeta -- OTA gain, folding-node gain and charge-balance figures
 .param cload   = {cl + cls + cf*(1 - betanom)}
 .param sload   = {sqrt(cload/2e-15) - 0.15}
 .param sch     = {sqrt(cch/2e-15) - 0.15}
-.csparam cs_c={cs} cf_c={cf} cl_c={cl} cls_c={cls} cch_c={cch}
+.csparam cs_c={cs} cf_c={cf} cl_c={cl} cls_c={cls} cch_c={cch} cu_c={cu}
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -112,6 +112,10 @@ let g       = a*beta
 let s       = cch_c*a_x*beta/cls_c
 let c_ch_ff = 1e15*(cl_c + (cs_c + c_in)*beta)/(a_x*beta - 1)
 let gbw_mhz = fu/1e6
+
+* The code moves 1 + lambda by C_u(A_x beta - 1)/C_LS a step, and the
+* gain error by that over G^2 (the letter's eq. 4 and 6)
+let span_pct = 100*7*cu_c*(a_x*beta - 1)/(cls_c*g*g)
 let c_in_ff = c_in*1e15
 echo "a = $&a"
 echo "a_db = $&a_db"
@@ -121,6 +125,7 @@ echo "s = $&s"
 echo "c_ch_ff = $&c_ch_ff"
 echo "gbw_mhz = $&gbw_mhz"
 echo "c_in_ff = $&c_in_ff"
+echo "span_pct = $&span_pct"
 .endc
 
 .end

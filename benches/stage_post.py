@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 from seclift import raw                      # noqa: E402
 from seclift.conversion import figures       # noqa: E402
 
-WARM_UP = 3
+WARM_UP = 1
 
 # NMOS cascodes of the OTA, one a branch
 BRANCHES = ("@m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[id]",

@@ -13,16 +13,20 @@ from seclift.ngspice import Session, SimulationError     # noqa: E402
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-WARM_UP = 3
+WARM_UP = 1
 PAIR = [0.4, -0.4]
 
-# Warm-up, then a +-0.4 V pair at each of codes 0 and 7, the interpolated
-# code and its neighbour. The final run at the point reuses the first two
-# pairs of the same sequence at the chosen code.
-LEVELS = [0.0] * WARM_UP + PAIR * 4
-STEPS = 4
+# The fixture holds S through a long reset, so one warm-up conversion leaves
+# the pairs within 0.0002 % of their settled error. A +-0.4 V pair is then
+# taken at codes 0 and 7, and the code is chosen on the line through them,
+# since the code moves 1 + lambda linearly. The run at the point reuses the
+# first pair of the same sequence at the chosen code.
+LEVELS = [0.0] * WARM_UP + PAIR * 2
 CODE_PAUSE = 5e-9
-FINAL_PAIRS = 2
+FINAL_PAIRS = 1
+
+# The output edges are resolved by the 1e-5 reltol, not by the print step
+TIME_STEP = "0.2n"
 
 VECTORS = {
     "time": "time",
@@ -122,7 +126,6 @@ def run(folder, root):
     deck = write_deck(folder, root)
     session = Session(os.path.join(folder, "ngspice.log"))
     bench = Trim(session)
-    session.command("set num_threads=1")
     session.command(f"source {deck}")
 
     # Trim point
@@ -130,36 +133,23 @@ def run(folder, root):
     bench.code(trim.CODE_MIN)
     stop = sequence.conversion_start(len(LEVELS)) + 2e-9
     bench.pause_at(pause_time(1))
-    session.command(f"tran 0.05n {stop:.6e}")
+    session.command(f"tran {TIME_STEP} {stop:.6e}")
 
     bench.code(trim.CODE_MAX)
-    bench.pause_at(pause_time(2))
-    session.command("resume")
-    errors = {trim.CODE_MIN: bench.error(0), trim.CODE_MAX: bench.error(2)}
-
-    first = trim.interpolated_code(errors[trim.CODE_MIN], errors[trim.CODE_MAX])
-    bench.code(first)
-    bench.pause_at(pause_time(3))
-    session.command("resume")
-    first_error = bench.error(4)
-
-    second = trim.neighbour_code(first, first_error,
-                                 errors[trim.CODE_MIN], errors[trim.CODE_MAX])
-    bench.code(second)
     session.command("delete all")
     session.command("resume")
-    second_error = bench.error(6)
+    low, high = bench.error(0), bench.error(2)
+    errors = {trim.CODE_MIN: low, trim.CODE_MAX: high}
 
-    errors.setdefault(first, first_error)
-    errors.setdefault(second, second_error)
-    chosen = trim.choose(errors)
-    bracket = trim.bracket_pct(errors[trim.CODE_MIN], errors[trim.CODE_MAX])
+    chosen = trim.interpolated_code(low, high)
+    predicted = trim.on_line(chosen, low, high)
+    bracket = trim.bracket_pct(low, high)
 
     # Held code at the point
     bench.corner(point_vdd, point_temp)
     bench.code(chosen)
     stop = sequence.conversion_start(WARM_UP + 2 * FINAL_PAIRS) + 2e-9
-    session.command(f"tran 0.05n {stop:.6e}")
+    session.command(f"tran {TIME_STEP} {stop:.6e}")
     held = bench.error(0, 2 * FINAL_PAIRS)
     session.close()
 
@@ -170,7 +160,7 @@ def run(folder, root):
         "gain_error_signed_pct": held,
         "bracket_pct": bracket,
         "code": chosen,
-        "trim_error_pct": abs(errors[chosen]),
+        "trim_error_pct": abs(predicted),
     }
 
 

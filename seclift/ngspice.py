@@ -41,6 +41,17 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 # Lines that void a run, as they would a batch deck
 _FATAL = ("error", "singular matrix", "timestep too small", "could not find")
 
+# The kit's own ngspice settings, as signoff's .spiceinit gives every deck.
+# A library session reads no .spiceinit from the bench folder, and without
+# ngbehavior=hsa the kit's BSIM models read nf against W wrongly.
+KIT_SETTINGS = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
 
 #------------------------------------------------------------------------------
 # Session
@@ -65,6 +76,8 @@ class Session:
         self._lib.ngSpice_Init(*self._callbacks, None)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        for line in KIT_SETTINGS:
+            self.command(line)
 
     def _on_char(self, text, ident, user):
         line = text.decode("latin-1", "replace")

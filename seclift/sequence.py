@@ -2,11 +2,11 @@
 # sequence.py -- conversion timing of the stage benches
 #==============================================================================
 
-# The fixture holds reset over three rising clock edges, so slot 0 of
+# The fixture holds reset over fifteen rising clock edges, so slot 0 of
 # conversion k starts at FIRST_SLOT + k CONVERSION.
 SLOT = 12.5e-9
 CONVERSION = 8 * SLOT
-FIRST_SLOT = 18.75e-9
+FIRST_SLOT = 168.75e-9
 
 # Inputs move in slot 3 of the conversion before, while the input switches
 # are open.

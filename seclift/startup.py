@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from .conversion import EDGE_GUARD
 from .gain import MeasurementError
 from .raw import vector
 from .waveform import crossings, pair_edges, sample
@@ -11,7 +12,8 @@ from .waveform import crossings, pair_edges, sample
 
 def common_mode_error(plot, ramp_end, conversion):
     """|output common mode - vcm| where the given conversion after the ramp
-    is read (pae falling), and the time of that read."""
+    is read (a guard time ahead of pae falling, as the stage bench reads it),
+    and the time of that read."""
     if conversion < 1:
         raise MeasurementError("conversions count from 1")
     time = vector(plot, "time")
@@ -21,7 +23,7 @@ def common_mode_error(plot, ramp_end, conversion):
     reads = [read for sampled, read in pair_edges(pse[pse > ramp_end], pae)]
     if len(reads) < conversion:
         raise MeasurementError(f"only {len(reads)} conversions after the ramp")
-    read = reads[conversion - 1]
+    read = reads[conversion - 1] - EDGE_GUARD
     common = 0.5 * (vector(plot, "v(voutp)") + vector(plot, "v(voutn)"))
     error = sample(time, common - vector(plot, "v(vcm)"), read)[0]
     return float(abs(error)), float(read)

@@ -3,6 +3,7 @@
 #==============================================================================
 
 import math
+import re
 
 from .gain import MeasurementError
 
@@ -30,28 +31,45 @@ def interpolated_code(error_low, error_high):
     return int(min(CODE_MAX, max(CODE_MIN, math.floor(zero + 0.5))))
 
 
-def neighbour_code(code, error, error_low, error_high):
-    """The next code toward zero error, from the sign of the code's error."""
-    error = _finite(error, f"code {code}")
-    rising = _finite(error_high, "code 7") >= _finite(error_low, "code 0")
-    step = 1 if (error < 0) == rising else -1
-    other = code + step
-    if other < CODE_MIN or other > CODE_MAX:
-        other = code - step
-    return other
-
-
-def choose(errors):
-    """Code of least |error| among those measured; the lower code on a tie."""
-    if not errors:
-        raise MeasurementError("no code measured")
-    for code, error in errors.items():
-        _finite(error, f"code {code}")
-        if not CODE_MIN <= code <= CODE_MAX:
-            raise MeasurementError(f"code {code} out of range")
-    return min(sorted(errors), key=lambda code: abs(errors[code]))
+def on_line(code, error_low, error_high):
+    """Error at a code on the line through the errors at codes 0 and 7."""
+    error_low = _finite(error_low, "code 0")
+    error_high = _finite(error_high, "code 7")
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise MeasurementError(f"code {code} out of range")
+    return error_low + (error_high - error_low) * (code - CODE_MIN) / (CODE_MAX - CODE_MIN)
 
 
 def bracket_pct(error_low, error_high):
     """min(-error at code 0, error at code 7): positive when the range brackets zero."""
     return min(-_finite(error_low, "code 0"), _finite(error_high, "code 7"))
+
+
+#------------------------------------------------------------------------------
+# Trim bench logs
+#------------------------------------------------------------------------------
+
+_SCAN = re.compile(r"^code (\d): ([-+]?[0-9.eE+-]+) % at the trim point$")
+_FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.eE+-]+)$")
+LOG_FIGURES = ("gain_error_signed_pct", "bracket_pct", "code")
+
+
+def read_log(text):
+    """The code scan and figures that the trim bench printed in one run."""
+    scan, figures = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        found = _SCAN.match(line)
+        if found:
+            scan[int(found.group(1))] = _finite(float(found.group(2)), line)
+            continue
+        found = _FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = _finite(float(found.group(2)), line)
+    missing = [name for name in LOG_FIGURES if name not in figures]
+    if missing or CODE_MIN not in scan or CODE_MAX not in scan:
+        raise MeasurementError(f"trim log incomplete: missing {missing or 'code scan'}")
+    figures["code"] = int(figures["code"])
+    if not CODE_MIN <= figures["code"] <= CODE_MAX:
+        raise MeasurementError(f"chosen code {figures['code']} out of range")
+    return scan, figures

@@ -15,7 +15,7 @@
 XR0   ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA reference diode
 XR1   vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vbp diode
 XR2   vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vcp diode
-XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=9.6 l=1    nf=8 ad=2.78 as=2.78 pd=23.84 ps=23.84  $ 40 uA into the vcmi diode
+XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=1    nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ 20 uA into the vcmi diode
 
 *------------------------------------------------------------------------------
 * Top loads (vbp)
@@ -55,9 +55,10 @@ XD4   xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as
 
 * A narrow pair-type diode in strong inversion drops 0.2 to 0.3 V more than
 * the pair itself, which is the headroom left across the tail. vcmi takes
-* the top plates' charge in every S, so it runs at 40 uA to keep its
-* impedance low; at 10 uA it was charge-pumped 0.17 V down within 700 ns.
-XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.18 nf=4 ad=0.58 as=0.58 pd=6.32  ps=6.32   $ 40 uA in strong inversion, 10 uA a finger
+* the top plates' charge in every S, so it runs at 20 uA to keep its
+* impedance low. At 10 uA, with the CMFB of that time, it was charge-pumped
+* 0.17 V down within 700 ns.
+XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=2 ad=0.29 as=0.29 pd=3.16  ps=3.16   $ 20 uA in strong inversion, 10 uA a finger
 
 *------------------------------------------------------------------------------
 * CMFB level (vcmb)

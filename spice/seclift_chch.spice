@@ -13,16 +13,16 @@
 .subckt seclift_chch xp xn voutp voutn t2 t1 t0 ps psb vcm vdd vss
 
 *------------------------------------------------------------------------------
-* Capacitor sizes
+* Unit capacitor
 *------------------------------------------------------------------------------
 
-* C = 2 fF/um2 on (side + 0.15)^2
-* C_0 = 0.04 pF. It was set when the trim point crossed zero between codes
-* 1 and 2 with C_0 at 0.16 pF. The later vcmb replica moved the crossing to
-* codes 4 to 7, so C_0 is now due to go back up.
-.param c0_side = 4.32
-* C_u = 0.12 pF
-.param cu_side = 7.60
+* Every capacitor is one unit U, so that bit 0 (two units) can be laid out in
+* common centroid. C = 2 fF/um2 on (side + 0.15)^2, so U = 0.06 pF and
+* C_u = 2 U = 0.12 pF. C_0 is n0 units, and n0 must stay even. Changing n0
+* means adding or removing XCP0*/XCN0* units and one XOP0*/XON0* copy per two
+* units, to match layout/seclift_chch.tcl.
+.param unit_side = 5.33
+.param n0        = 2
 
 *------------------------------------------------------------------------------
 * Bit enables
@@ -67,79 +67,80 @@ XB2P  e2  e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * below the folding node's own C_ch/gm. The vcm side only resets and holds,
 * so one copy per group is enough.
 
-* C_0
-XCP0  xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
-XOP0  pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRP0  pp0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* C_0, n0 units
+XCP0A xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP0B xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XOP0A pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRP0  pp0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-* bit 0
-XCP1  xn  pp1 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XOP1  pp1 voutp e0  e0b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRP1  pp1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* bit 0, 2 units
+XCP1A xn  pp1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP1B xn  pp1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XOP1A pp1 voutp e0  e0b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRP1  pp1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-* bit 1
-XCP2A xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCP2B xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XOP2A pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XOP2B pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRP2  pp2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* bit 1, 4 units
+XCP2A xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP2B xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP2C xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP2D xn  pp2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XOP2A pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XOP2B pp2 voutp e1  e1b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRP2  pp2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-* bit 2
-XCP4A xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCP4B xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCP4C xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCP4D xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XOP4A pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XOP4B pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XOP4C pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XOP4D pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRP4  pp4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* bit 2, 8 units
+XCP4A xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4B xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4C xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4D xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4E xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4F xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4G xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCP4H xn  pp4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XOP4A pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XOP4B pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XOP4C pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XOP4D pp4 voutp e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRP4  pp4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
 *------------------------------------------------------------------------------
 * C_ch_n, xp to voutn
 *------------------------------------------------------------------------------
 
-XCN0  xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={c0_side} l={c0_side}
-XON0  pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRN0  pn0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* C_0, n0 units
+XCN0A xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN0B xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XON0A pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRN0  pn0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-XCN1  xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XON1  pn1 voutn e0  e0b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRN1  pn1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* bit 0, 2 units
+XCN1A xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN1B xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XON1A pn1 voutn e0  e0b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRN1  pn1 vcm   e0b e0  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-XCN2A xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCN2B xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XON2A pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XON2B pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRN2  pn2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
+* bit 1, 4 units
+XCN2A xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN2B xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN2C xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN2D xp  pn2 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XON2A pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XON2B pn2 voutn e1  e1b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRN2  pn2 vcm   e1b e1  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
-XCN4A xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCN4B xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCN4C xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XCN4D xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={cu_side} l={cu_side}
-XON4A pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XON4B pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XON4C pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XON4D pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-XRN4  pn4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9  nfn=1 nfp=1
-
-*------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-
-CWP0  pp0 vss 4f
-CWP1  pp1 vss 2f
-CWP2  pp2 vss 3f
-CWP4  pp4 vss 5f
-CWN0  pn0 vss 4f
-CWN1  pn1 vss 2f
-CWN2  pn2 vss 3f
-CWN4  pn4 vss 5f
-CWE0  e0  vss 3f
-CWE0B e0b vss 3f
-CWE1  e1  vss 3f
-CWE1B e1b vss 3f
-CWE2  e2  vss 4f
-CWE2B e2b vss 4f
+* bit 2, 8 units
+XCN4A xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4B xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4C xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4D xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4E xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4F xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4G xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XCN4H xp  pn4 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
+XON4A pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XON4B pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XON4C pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XON4D pn4 voutn e2  e2b vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
+XRN4  pn4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
 .ends seclift_chch

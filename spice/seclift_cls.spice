@@ -13,9 +13,10 @@
 * Capacitor size
 *------------------------------------------------------------------------------
 
-* C_LS = 1.00 pF, 2 fF/um2 on (side + 0.15)^2. L settles faster with more
-* C_LS, because a larger share of the OTA's output swing reaches vout.
-.param cls_side = 22.21
+* C_LS = 1.00 pF per side, four 0.25 pF units, 2 fF/um2 on (side + 0.15)^2.
+* L settles faster with more C_LS, because a larger share of the OTA's output
+* swing reaches vout. The units of both sides share one common-centroid array.
+.param cls_side = 11.03
 
 *------------------------------------------------------------------------------
 * Positive side
@@ -29,7 +30,10 @@
 XOUTP oap   voutp pe  peb vdd vss seclift_tg wn=12 wp=27 nfn=1 nfp=2
 XDMP  voutp voutp peb pe  vdd vss seclift_tg wn=6  wp=13.5 nfn=1 nfp=1
 
-XCLSP lpp   voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSP1 lpp  voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSP2 lpp  voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSP3 lpp  voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSP4 lpp  voutp sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 
 * 560 ohm at vcm, so the C_LS doublet in E sits near 400 MHz
 XLEP  lpp   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
@@ -47,7 +51,10 @@ XRSP  voutp vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 
 XOUTN oan   voutn pe  peb vdd vss seclift_tg wn=12 wp=27 nfn=1 nfp=2
 XDMN  voutn voutn peb pe  vdd vss seclift_tg wn=6  wp=13.5 nfn=1 nfp=1
-XCLSN lpn   voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSN1 lpn  voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSN2 lpn  voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSN3 lpn  voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
+XCLSN4 lpn  voutn sky130_fd_pr__cap_mim_m3_1 w={cls_side} l={cls_side}
 XLEN  lpn   vcm   pe  peb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
 XLSN  lpn   vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 XLLN  oan   lpn   pl  plb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
@@ -59,12 +66,5 @@ XRSN  voutn vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 
 * smallest gate, 3 kohm against the OTA's own output resistance
 XSHT  oap   oan   ps  psb vdd vss seclift_tg wn=4  wp=9   nfn=1 nfp=1
-
-*------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-
-CWLP  lpp   vss 5f
-CWLN  lpn   vss 5f
 
 .ends seclift_cls

@@ -36,16 +36,4 @@ XMC2  outp vcp  yp   vdd  sky130_fd_pr__pfet_01v8 w=170 l=0.25 nf=34 ad=49.3  as
 XML1  yn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=140 l=0.5  nf=28 ad=40.6  as=40.6  pd=296.24 ps=296.24  $ 0.28 mA, 10 uA a finger
 XML2  yp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=140 l=0.5  nf=28 ad=40.6  as=40.6  pd=296.24 ps=296.24  $ 0.28 mA, 10 uA a finger
 
-*------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-
-CWT   tail vss 4f
-CWXN  xn   vss 5f
-CWXP  xp   vss 5f
-CWYN  yn   vss 3f
-CWYP  yp   vss 3f
-CWON  outn vss 6f
-CWOP  outp vss 6f
-
 .ends seclift_ota

@@ -23,24 +23,16 @@ def test_interpolated_code_clips_to_range():
     assert trim.interpolated_code(0.05, 0.1) == 0
 
 
-def test_neighbour_toward_zero():
-    assert trim.neighbour_code(3, -0.004, -0.03, 0.04) == 4
-    assert trim.neighbour_code(3, 0.004, -0.03, 0.04) == 2
-    assert trim.neighbour_code(3, -0.004, 0.03, -0.04) == 2
+def test_on_line_known_points():
+    assert trim.on_line(0, -0.03, 0.04) == pytest.approx(-0.03)
+    assert trim.on_line(7, -0.03, 0.04) == pytest.approx(0.04)
+    assert trim.on_line(3, -0.035, 0.035) == pytest.approx(-0.005)
+    assert trim.on_line(3, 0.035, -0.035) == pytest.approx(0.005)
 
 
-def test_neighbour_at_the_ends_stays_in_range():
-    assert trim.neighbour_code(7, -0.01, -0.03, 0.04) == 6
-    assert trim.neighbour_code(0, 0.01, -0.03, 0.04) == 1
-
-
-def test_choose_least_magnitude_either_order():
-    assert trim.choose({0: -0.03, 7: 0.04, 3: 0.006, 4: -0.002}) == 4
-    assert trim.choose({4: 0.002, 3: -0.006, 7: 0.04, 0: -0.03}) == 4
-
-
-def test_choose_tie_takes_lower_code():
-    assert trim.choose({5: 0.001, 4: -0.001}) == 4
+def test_on_line_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        trim.on_line(8, -0.03, 0.04)
 
 
 def test_bracket_sign():
@@ -50,12 +42,47 @@ def test_bracket_sign():
     assert trim.bracket_pct(-0.03, -0.01) == pytest.approx(-0.01)
 
 
-@pytest.mark.parametrize("errors", [{}, {2: float("nan")}, {9: 0.0}])
-def test_choose_garbled_fails(errors):
-    with pytest.raises(MeasurementError):
-        trim.choose(errors)
-
-
 def test_missing_error_fails():
     with pytest.raises(MeasurementError):
         trim.interpolated_code(None, 0.01)
+
+
+#------------------------------------------------------------------------------
+# Trim bench logs
+#------------------------------------------------------------------------------
+
+LOG = """code 0: -0.00530 % at the trim point
+code 7: +0.00100 % at the trim point
+gain_error_pct = 0.00918352
+gain_error_signed_pct = -0.00918352
+bracket_pct = 0.0009962
+code = 5
+"""
+
+
+def test_log_known_run():
+    scan, figures = trim.read_log(LOG)
+    assert scan == {0: pytest.approx(-0.0053), 7: pytest.approx(0.001)}
+    assert figures["code"] == 5
+    assert figures["gain_error_signed_pct"] == pytest.approx(-0.00918352)
+    assert figures["bracket_pct"] == pytest.approx(0.0009962)
+
+
+def test_log_missing_figure_fails():
+    with pytest.raises(MeasurementError):
+        trim.read_log(LOG.replace("bracket_pct", "bracket"))
+
+
+def test_log_missing_code_end_fails():
+    with pytest.raises(MeasurementError):
+        trim.read_log(LOG.replace("code 7:", "code 6:"))
+
+
+def test_log_garbled_number_fails():
+    with pytest.raises(MeasurementError):
+        trim.read_log(LOG.replace("= 5\n", "= nan\n"))
+
+
+def test_log_chosen_code_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        trim.read_log(LOG.replace("code = 5", "code = 9"))

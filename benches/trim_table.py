@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+#==============================================================================
+# trim_table.py -- table of trim runs from a signoff sim folder
+#==============================================================================
+
+import glob
+import os
+import re
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from seclift.gain import MeasurementError    # noqa: E402
+from seclift.trim import read_log            # noqa: E402
+
+
+def sample_key(folder):
+    found = re.search(r"sample_(\d+)$", folder)
+    return (int(found.group(1)) if found else 0, folder)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: trim_table.py SIM_FOLDER", file=sys.stderr)
+        return 2
+    folders = sorted(glob.glob(os.path.join(sys.argv[1], "spec", "trim", "*")), key=sample_key)
+    if not folders:
+        print(f"no trim runs under {sys.argv[1]}", file=sys.stderr)
+        return 1
+
+    print("| Run | Code 0 (%) | Code 7 (%) | Chosen code | Bracket (%) | Held error (%) |")
+    print("|---|---|---|---|---|---|")
+    failed = 0
+    for folder in folders:
+        name = os.path.basename(folder)
+        try:
+            with open(os.path.join(folder, "command.log"), encoding="utf-8") as handle:
+                scan, figures = read_log(handle.read())
+        except (OSError, MeasurementError) as error:
+            print(f"| {name} | failed: {error} | | | | |")
+            failed += 1
+            continue
+        print(f"| {name} | {scan[0]:+.4f} | {scan[7]:+.4f} | {figures['code']} "
+              f"| {figures['bracket_pct']:+.4f} | {figures['gain_error_signed_pct']:+.4f} |")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
