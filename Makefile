@@ -40,8 +40,9 @@ DRAWN   := seclift_ota seclift_chch seclift_cls
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# Each script checks its own DRC count and exits non-zero on an error
-build/layout/%.gds: layout/%.tcl
+# One Magic session draws every cell, checks each cell's DRC count and exits
+# non-zero on an error
+$(DRAWN:%=build/layout/%.gds) &: layout/seclift_layout.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
@@ -78,6 +79,17 @@ crossings: build
 	        --samples 0 --out build/crossings/$$bench \
 	        | tee build/crossings/$$bench.log || exit 1; \
 	done
+
+# Code scans at typical with the trim point at each supply
+scans: build
+	mkdir -p build/scans
+	for vdd in 1.62 1.8 1.98; do \
+	    SECLIFT_TRIM_VDD=$$vdd $(SIGNOFF) sim $(CONFIG) trim --corner typical \
+	        --samples 0 --at temp=27 --out build/scans/$$vdd \
+	        | tee build/scans/$$vdd.log || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) axbeta --corner typical --at temp=27,vdd=1.62,1.8,1.98 \
+	    --out build/scans/axbeta | tee build/scans/axbeta.log
 
 # The trim bench over 30 fixed-seed mismatch samples at typical, 27 C
 mismatch: build

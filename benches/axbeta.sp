@@ -3,7 +3,7 @@ axbeta -- OTA gain, folding-node gain and charge-balance figures
 * axbeta.sp -- OTA gain, folding-node gain and charge-balance figures
 *==============================================================================
 
-.param cs=1p cf=1p cl=1p cls=1p cch=0.64p cu=0.12p
+.param cs=1p cf=1p cl=1p cls=1p cch=0.64p cu=0.15p
 
 *------------------------------------------------------------------------------
 * E-phase load
@@ -56,26 +56,32 @@ set num_threads=1
 save outp outn xp xn cmc vcmb vcmi vcm inp inn i(vdd) i(vddb) i(vip)
 
 * output common mode at vcm
-* Two .dc sweeps of the cmc source, the second around the first crossing. The
-* crossings are found by a scan rather than meas, so only figures are printed.
+* Each .dc sweep of cmc spans the bracket that the one before found, at a
+* 25th of its step, so the extracted OTA needs about 200 points. The
+* crossing is found by a scan, not meas, because a failed meas keeps its
+* previous value.
 let lo = 0.2
-let step = 2m
-dowhile step > 5u
-  let hi = lo + 500*step
+let step = 20m
+let points = 50
+dowhile step > 1u
+  let hi = lo + points*step
   dc vcmc $&lo $&hi $&step
   let cmerr = (v(outp) + v(outn))/2 - v(vcm)
   let k = 0
   let found = 0
+  let base = 0
   while k < length(cmerr) - 1
     if cmerr[k] >= 0 and cmerr[k+1] < 0
       let found = lo + step*(k + cmerr[k]/(cmerr[k] - cmerr[k+1]))
+      let base = lo + step*k
     end
     let k = k + 1
   end
-  let lo = found - 250*step/100
-  let step = step/100
+  let lo = base - step/2
+  let step = step/25
 end
 alter vcmc dc = $&found
+set cmc_level = "$&found"
 
 * operating point
 op
@@ -122,7 +128,11 @@ echo "a_db = $&a_db"
 echo "a_x = $&a_x"
 echo "g = $&g"
 echo "s = $&s"
-echo "c_ch_ff = $&c_ch_ff"
+if $cmc_level > 0
+  echo "c_ch_ff = $&c_ch_ff"
+else
+  echo "axbeta: no cmc level sets the output common mode at vcm"
+end
 echo "gbw_mhz = $&gbw_mhz"
 echo "c_in_ff = $&c_in_ff"
 echo "span_pct = $&span_pct"

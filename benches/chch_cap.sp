@@ -83,11 +83,13 @@ foreach c 0 1 2 3 4 5 6 7
 end
 
 *------------------------------------------------------------------------------
-* Steps, C_0 and side match
+* Steps, code 0 and side match
 *------------------------------------------------------------------------------
 
 * Each side's steps are judged against that side's own mean step, so the
-* p/n difference shows in the match figures and not in the DNL.
+* p/n difference shows in the match figures and not in the DNL. The array
+* has no fixed part, so code 0 leaves only the coupling through the wiring
+* and the output switches that are off.
 let step_p = cp[1,7] - cp[0,6]
 let step_n = cn[1,7] - cn[0,6]
 let lsb_p = mean(step_p)
@@ -96,16 +98,12 @@ let c_u = (lsb_p + lsb_n) / 2
 let dnl_p = vecmax(abs(step_p / lsb_p - 1))
 let dnl_n = vecmax(abs(step_n / lsb_n - 1))
 let dnl = max(dnl_p, dnl_n)
-let c_0 = (cp[0] + cn[0]) / 2
-let c0_match = (cp[0] - cn[0]) / c_0 * 100
+let c_code0 = (cp[0] + cn[0]) / 2
 let cu_match = (lsb_p - lsb_n) / c_u * 100
-let ratio = c_0 / c_u
 echo "c_u_p_ff = $&lsb_p"
 echo "c_u_n_ff = $&lsb_n"
 echo "c_u_ff = $&c_u"
-echo "c_0_ff = $&c_0"
-echo "c0_over_cu = $&ratio"
-echo "c0_match_pct = $&c0_match"
+echo "c_code0_parasitic_ff = $&c_code0"
 echo "cu_match_pct = $&cu_match"
 echo "dnl_p_lsb = $&dnl_p"
 echo "dnl_n_lsb = $&dnl_n"

@@ -45,8 +45,7 @@ rinn   vinns vinn  50
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vdd) v(vsup) v(vrefs) v(vcm) v(pae) v(xdut.pse) v(xdut.pe)
-+    i(vsup) i(vref) @m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[id]
-+    @m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8[id]
++    i(vsup) i(vref)
 tran 0.2n 775n
 write stage.raw
 .endc

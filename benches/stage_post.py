@@ -13,21 +13,17 @@ from seclift.conversion import figures       # noqa: E402
 
 WARM_UP = 1
 
-# NMOS cascodes of the OTA, one a branch
-BRANCHES = ("@m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[id]",
-            "@m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8[id]")
-
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     plot = raw.last(os.path.join(folder, "stage.raw"))
-    result, records = figures(plot, skip=WARM_UP, branches=BRANCHES)
+    result, records = figures(plot, skip=WARM_UP)
 
     for record in records:
         print(f"level {record['vin']:+.4f} V: out {record['vout']:+.6f} V,"
               f" E left {1e6 * record['e_left']:.1f} uV")
     for name in ("gain_error_pct", "gain_error_signed_pct", "out_err_mv",
-                 "power_mw", "e_residual_pct", "offset_mv", "branch_min_ua"):
+                 "power_mw", "e_residual_pct", "offset_mv"):
         print(f"{name} = {result[name]:.6g}")
 
 

@@ -11,7 +11,9 @@ sys.path.insert(0, os.getcwd())
 from seclift import conversion, gain, sequence, trim     # noqa: E402
 from seclift.ngspice import Session, SimulationError     # noqa: E402
 
-TRIM_VDD = 1.8
+# The trim point. make scans moves its supply to record the code scans at
+# 1.62 and 1.98 V; the sign-off never sets it.
+TRIM_VDD = float(os.environ.get("SECLIFT_TRIM_VDD", "1.8"))
 TRIM_TEMP = 27.0
 WARM_UP = 1
 PAIR = [0.4, -0.4]

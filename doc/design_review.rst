@@ -8,7 +8,10 @@ Seclift design review table
 Each finding below is a failing case worked through the plan, with its
 severity, the fix taken, and the test or run that covers it. Rows R1 to R7
 come from the review of the plan before design. Rows C1 and C2 come from a
-second reading of the plan and are checked here against the circuit.
+second reading of the plan and are checked here against the circuit. Rows D1
+to D6 come from the review of the first whole circuit, and rows E1 to E5
+from the review of the plan's sections on the drawn core, the model and the
+logic.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +94,74 @@ second reading of the plan and are checked here against the circuit.
        signed error is kept for the code choice and bracket_pct only.
      - tests/test_gain.py and tests/test_conversion.py (gain of 1.996 reads
        0.2 %).
+   * - D1
+     - The trim bench opened its own ngspice session without the kit's
+       ngbehavior=hsa, so multi-finger devices were read wrongly (25 mV on a
+       4-finger PMOS diode at ss, 125 °C) and every trim figure was off, by
+       0.05 % at the slow corner.
+     - Blocks the main row
+     - Every library session now starts with the settings that signoff's
+       .spiceinit gives its decks (seclift/ngspice.py, KIT_SETTINGS). Every
+       trim figure was measured again, and C_0 and C_u were set from the new
+       scans.
+     - tests/test_ngspice.py compares a library session with a batch run
+       under the kit's own spinit and fails without the setting. Trim against
+       stage agreement at each corner (design notes, section 2).
+   * - D2
+     - Six mismatch samples spread the code-0 error over 0.033 %, more than
+       the whole code range.
+     - Misses the bracket row after extraction
+     - On the kit's settings the code moves the gain by about 0.005 % over its
+       range, the letter's first-order term (D3). Capacitor mismatch of C_s
+       against C_f (0.011 % differential, one sigma) lies outside what any
+       C_ch of this size can reach, so it stays in the error budget. The
+       range starts at zero C_ch (no C_0) and C_u is 0.15 pF, so it brackets
+       the balance at the three process corners with a code to spare.
+     - trim_brackets_zero at every corner. make mismatch (30 samples at
+       typical, design notes, section 2).
+   * - D3
+     - The code span was 13 times the first-order C_ch term, so the trim
+       mechanism and its drift were unnamed.
+     - Drift budget unfounded
+     - The span was an artefact of D1 and of reading code 0 before the
+       summing nodes had settled. On the kit's settings, after a long reset,
+       the span is 1.1 to 1.3 times the first-order term
+       7C_u(A_xβ − 1)/(C_LS·G²), which axbeta prints as span_pct.
+     - axbeta span_pct against the trim bench's code 0 and code 7 errors at
+       1.62, 1.8 and 1.98 V (design notes, section 2).
+   * - D4
+     - E leaves 0.13 % at ss, 125 °C against the 0.02 % that R2 asks.
+     - Costs margin at the slow corner
+     - The E residual row runs at every corner and temperature. Where it is
+       missed, the share that reaches the output is bounded by the held gain
+       error after trim on the extracted core.
+     - e_residual at every corner, gain_error_trimmed on the extracted core.
+   * - D5
+     - Power was 2.135 mW against 2.2 mW with the bias block at 0.13 mA, and
+       extraction adds switched capacitance.
+     - Misses the power row after extraction
+     - The vcmi diode runs at 20 µA instead of 40 µA. The breakdown by block
+       is in the design notes.
+     - power row on the extracted stage. axbeta and clkgen currents.
+   * - D6
+     - Five benches were referenced by no configuration or target.
+     - Stale files
+     - ota_swing, switch_cls, ota_biasramp, ota_cmloop and chch_code were
+       removed. The drawn cells' own configurations and the stage rows cover
+       what they measured.
+     - signoff/seclift_*.toml, Makefile.
+   * - E1
+     - A wider code span adds capacitance to the E load and the folding
+       nodes at code 7.
+     - Costs margin
+     - The range starts at zero, so code 7 holds 1.05 pF per side. E residual
+       and power at code 7 are recorded on the extracted core.
+     - stage at code 7 (signoff sim ... stage --at code=7), design notes.
+   * - E5
+     - A binary array with one bit-0 unit per side cannot be common centroid.
+     - A stated requirement unchecked
+     - Every bit is built from units of C_u/2, so bit 0 has two units per
+       side. The layout script refuses an array in which any net's units are
+       not centred on the array.
+     - make layout (layout/seclift_layout.tcl exits non-zero).
+

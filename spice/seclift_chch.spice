@@ -17,22 +17,22 @@
 *------------------------------------------------------------------------------
 
 * Every capacitor is one unit U, so that bit 0 (two units) can be laid out in
-* common centroid. C = 2 fF/um2 on (side + 0.15)^2, so U = 0.06 pF and
-* C_u = 2 U = 0.12 pF. C_0 is n0 units, and n0 must stay even. Changing n0
-* means adding or removing XCP0*/XCN0* units and one XOP0*/XON0* copy per two
-* units, to match layout/seclift_chch.tcl.
-.param unit_side = 5.33
-.param n0        = 2
+* common centroid. C = 2 fF/um2 on (side + 0.15)^2, so U = 0.075 pF and
+* C_u = 2 U = 0.15 pF. There is no fixed C_0, because the trim scans put the
+* balance at about 0.18 pF at the slow corner and 0.64 pF at typical, so the
+* range has to start at zero. The step is sized to leave one code of margin
+* at the top for the shift that extraction brings.
+.param unit_side = 5.97
 
 *------------------------------------------------------------------------------
 * Bit enables
 *------------------------------------------------------------------------------
 
 * A static code pin is combined with psb, so the output gates are off during
-* ps and while the bit is cleared. The C_0 gates take ps directly, and the bit
-* gates follow them by one NAND and one inverter (0.4 ns at the slow corner).
-* That lag falls in the non-overlap gap, while the plates and the output node
-* are still at vcm.
+* ps and while the bit is cleared. The bit gates follow ps by one NAND and
+* one inverter (0.4 ns at the slow corner). That lag falls in the
+* non-overlap gap, while the plates and the output node are still at vcm.
+* The ps pin has no load inside the array and is kept for the stage.
 
 * bit 0, en0 = t0 and psb, 1 um for one gate copy each side
 XA0N1 e0b t0  a0  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,15 +63,9 @@ XB2P  e2  e2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 *------------------------------------------------------------------------------
 
 * Every gate is a 4/9 copy (3.0 kohm worst at the slow corner). The output
-* side has one copy per 0.12 pF, so every group settles with about 0.4 ns,
+* side has one copy per 0.15 pF, so every group settles with about 0.45 ns,
 * below the folding node's own C_ch/gm. The vcm side only resets and holds,
 * so one copy per group is enough.
-
-* C_0, n0 units
-XCP0A xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
-XCP0B xn  pp0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
-XOP0A pp0 voutp psb ps  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
-XRP0  pp0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
 * bit 0, 2 units
 XCP1A xn  pp1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
@@ -106,12 +100,6 @@ XRP4  pp4 vcm   e2b e2  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 *------------------------------------------------------------------------------
 * C_ch_n, xp to voutn
 *------------------------------------------------------------------------------
-
-* C_0, n0 units
-XCN0A xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
-XCN0B xp  pn0 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
-XON0A pn0 voutn psb ps  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
-XRN0  pn0 vcm   ps  psb vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1
 
 * bit 0, 2 units
 XCN1A xp  pn1 sky130_fd_pr__cap_mim_m3_1 w={unit_side} l={unit_side}
