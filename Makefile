@@ -88,7 +88,7 @@ scans: build
 	        --samples 0 --at temp=27 --out build/scans/$$vdd \
 	        | tee build/scans/$$vdd.log || exit 1; \
 	done
-	$(SIGNOFF) sim $(CONFIG) axbeta --corner typical --at temp=27,vdd=1.62,1.8,1.98 \
+	$(SIGNOFF) sim $(CONFIG) axbeta --corner typical --at temp=27 --at vdd=1.62,1.8,1.98 \
 	    --out build/scans/axbeta | tee build/scans/axbeta.log
 
 # The trim bench over 30 fixed-seed mismatch samples at typical, 27 C

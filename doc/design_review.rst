@@ -106,42 +106,49 @@ logic.
        scans.
      - tests/test_ngspice.py compares a library session with a batch run
        under the kit's own spinit and fails without the setting. Trim against
-       stage agreement at each corner (design notes, section 2).
+       stage at the trim's code at each corner (design notes, section 2.4):
+       within 0.0002 % at typical and fast and at slow, 125 °C, but 0.0075 %
+       apart at slow, −40 °C, a listed miss.
    * - D2
      - Six mismatch samples spread the code-0 error over 0.033 %, more than
        the whole code range.
      - Misses the bracket row after extraction
      - On the kit's settings the code moves the gain by about 0.005 % over its
-       range, the letter's first-order term (D3). Capacitor mismatch of C_s
-       against C_f (0.011 % differential, one sigma) lies outside what any
-       C_ch of this size can reach, so it stays in the error budget. The
-       range starts at zero C_ch (no C_0) and C_u is 0.15 pF, so it brackets
-       the balance at the three process corners with a code to spare.
+       range, the letter's first-order term (D3). Mismatch of C_s against C_f
+       (0.011 % differential, one sigma) would need about 20 times the
+       present C_ch, so it stays in the error budget. The range starts at
+       zero C_ch (no C_0) with C_u = 0.15 pF and brackets the balance at the
+       three process corners on the schematic. On the extracted core the
+       balance moves above code 7, which stays open (extracted_core in
+       signoff/pending).
      - trim_brackets_zero at every corner. make mismatch (30 samples at
-       typical, design notes, section 2).
+       typical, design notes, section 9).
    * - D3
      - The code span was 13 times the first-order C_ch term, so the trim
        mechanism and its drift were unnamed.
      - Drift budget unfounded
      - The span was an artefact of D1 and of reading code 0 before the
-       summing nodes had settled. On the kit's settings, after a long reset,
-       the span is 1.1 to 1.3 times the first-order term
-       7C_u(A_xβ − 1)/(C_LS·G²), which axbeta prints as span_pct.
+       summing nodes had settled. With every slot doubled the span on the
+       extracted core is 0.0052 %, against 0.0050 % from the first-order
+       term 7C_u(A_xβ − 1)/(C_LS·G²), which axbeta prints as span_pct. At
+       80 MHz the E residual carried by C_ch adds 0.003 %.
      - axbeta span_pct against the trim bench's code 0 and code 7 errors at
-       1.62, 1.8 and 1.98 V (design notes, section 2).
+       1.62, 1.8 and 1.98 V (make scans, design notes, section 2).
    * - D4
      - E leaves 0.13 % at ss, 125 °C against the 0.02 % that R2 asks.
      - Costs margin at the slow corner
-     - The E residual row runs at every corner and temperature. Where it is
-       missed, the share that reaches the output is bounded by the held gain
-       error after trim on the extracted core.
-     - e_residual at every corner, gain_error_trimmed on the extracted core.
+     - The project row e_residual_corners holds E to 0.02 % at every corner
+       and temperature, and stays open where it is missed. The share that
+       reaches the output is bounded by the held gain error after trim, under
+       0.025 % at 125 °C.
+     - e_residual at typical, e_residual_corners, gain_error_trimmed.
    * - D5
      - Power was 2.135 mW against 2.2 mW with the bias block at 0.13 mA, and
        extraction adds switched capacitance.
      - Misses the power row after extraction
-     - The vcmi diode runs at 20 µA instead of 40 µA. The breakdown by block
-       is in the design notes.
+     - The vcmi diode runs at 20 µA instead of 40 µA, so the bias block draws
+       0.11 mA. The breakdown by block is in the design notes. On the
+       extracted core the stage drew 2.109 mW, 0.09 mW under the limit.
      - power row on the extracted stage. axbeta and clkgen currents.
    * - D6
      - Five benches were referenced by no configuration or target.
@@ -154,9 +161,12 @@ logic.
      - A wider code span adds capacitance to the E load and the folding
        nodes at code 7.
      - Costs margin
-     - The range starts at zero, so code 7 holds 1.05 pF per side. E residual
-       and power at code 7 are recorded on the extracted core.
-     - stage at code 7 (signoff sim ... stage --at code=7), design notes.
+     - The range starts at zero, so code 7 holds 1.05 pF per side. On the
+       extracted core code 7 leaves 0.091 % in E against 0.017 % at code 4,
+       at 2.12 mW, which is why the range was not widened to the extracted
+       balance (D2).
+     - stage at code 7 (signoff sim ... stage --at code=7), design notes,
+       section 2.3.
    * - E5
      - A binary array with one bit-0 unit per side cannot be common centroid.
      - A stated requirement unchecked

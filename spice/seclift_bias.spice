@@ -47,8 +47,7 @@ XC4   xc    vcn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.2      ad=0.12 as
 XD1   yd    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, one load finger
 XD2   vbn   vcp   yd   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25      ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
 XD3   vbn   vcn   xd   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25      ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one OTA cascode finger
-XD4A  xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5       ad=0.35 as=0.35 pd=2.98  ps=2.98   $ two OTA sink fingers
-XD4B  xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5       ad=0.35 as=0.35 pd=2.98  ps=2.98
+XD4   xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two OTA sink fingers
 
 *------------------------------------------------------------------------------
 * Input common mode (vcmi)
@@ -71,30 +70,16 @@ XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=2 ad=0.29 as
 * fixed and cmc sinks take them. The cmc sinks are diode-connected through
 * the n cascode, so vcmb is the level at which one OTA side balances.
 *
-* Every replica is built from single-finger devices, because the drawn OTA
-* extracts as one device a finger and the kit's models treat a finger of a
-* multi-finger device differently. Four-finger replica sinks left cmc 7.5 mV
-* off vcmb at ss and ff against the extracted OTA, and single fingers leave
-* it under 1 mV. Keep four fingers a sink, for the spread of one finger.
-XF1A  yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two load fingers
-XF1B  yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XF2A  vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two p cascode fingers
-XF2B  vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XF3A  vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ two n cascode fingers
-XF3B  vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XF4A  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98   $ four fixed sink fingers
-XF4B  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF4C  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF4D  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF5A  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98   $ four cmc sink fingers
-XF5B  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF5C  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF5D  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98  ps=2.98
-XF6A  tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two tail fingers, the half-tail share
-XF6B  tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XF7A  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ three pair fingers, nearest the pair's 7.3 uA a finger
-XF7B  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XF7C  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Keep four fingers a sink. With one finger a sink, cmc sat 9 mV off vcmb
+* at ss and ff against the fifty-finger OTA sinks, with two 3.3 mV and with
+* four 1.7 mV.
+XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two load fingers
+XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two p cascode fingers
+XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16  ps=9.16   $ two n cascode fingers
+XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four fixed sink fingers
+XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four cmc sink fingers
+XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two tail fingers, the half-tail share
+XF7   xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=15  l=0.18 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ three pair fingers, nearest the pair's 7.3 uA a finger
 
 * Hold vcmb on 1 pF. It is sampled onto cmc and the refresh caps as ps falls,
 * just after pse has kicked vcmi 0.17 V up, and the tail share follows vcmi.

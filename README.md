@@ -2,7 +2,7 @@
 
 Seclift is a fully differential ×2 flip-around switched-capacitor gain stage on SKY130 for the 12-bit telemetry ADC of a power-management chip. It converts at 10 MS/s with a 1.6 Vpp differential output from 1.62 V to 1.98 V over −40 °C to 125 °C. Charge-compensated correlated level shifting (CC-CLS) around a single-stage folded-cascode OTA raises the loop gain toward the square of the OTA's own, and a 3-bit C_ch trim array sets the charge balance. The code is trimmed once at 27 °C and 1.8 V and then held.
 
-The stage is drawn as transistors only in this release. Every figure below comes from the schematic.
+The OTA, the C_ch array and C_LS with its switches are drawn from Magic's device generators in common centroid, and each passes DRC and LVS in a configuration of its own with a bench on its extracted netlist. The stage benches still simulate the schematics, because on the extracted core the trim balance moves above the code range (doc/design_notes.md, section 2.3). Every stage figure below comes from the schematic.
 
 ## 1 Block diagram
 
@@ -22,33 +22,38 @@ A conversion takes eight 12.5 ns slots: S (sample, slots 0 and 1), E (estimate, 
 
 ## 2 Results
 
-The table below lists the schematic figures of `signoff run signoff/seclift.toml` as `bash .ci/run` ran it on a clean clone of this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every figure comes from the schematic, as no layout is drawn yet. Rows not met stand in signoff/pending with their best figure.
+The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the schematic. Rows not met stand in signoff/pending with their best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error after trim, code held | ≤ 0.08 % | 0.060 % | slow, 125 °C | met |
-| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.016 % | typical, −40 °C, sample 6 | met |
-| Gain error after trim (stretch) | ≤ 0.04 % | 0.060 % | slow, 125 °C | missed |
-| Code range brackets zero at the trim point | ≥ 0 % | 0.0058 % | fast | met |
+| Gain error after trim, code held | ≤ 0.08 % | 0.020 % | fast, 125 °C | met |
+| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.019 % | typical, −40 °C, sample 3 | met |
+| Gain error after trim (stretch) | ≤ 0.04 % | 0.020 % | fast, 125 °C | met |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0021 % | typical | met |
 | Balance C_ch, positive | ≥ 0 fF | 508 fF | slow, 125 °C | met |
-| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | fast, 125 °C | met |
-| Function, typical | ≤ 4 mV | 0.010 mV | typical | met |
-| Function, every corner | ≤ 4 mV | 0.148 mV | fast, 125 °C | met |
-| Phase margin, level shift | ≥ 60° | 88.0° | fast, −40 °C | met |
-| Phase margin, estimation | ≥ 45° | 86.7° | fast, −40 °C | met |
-| Phase margin, common mode | ≥ 45° | 68.0° | slow, −40 °C | met |
-| Start-up, output common mode | ≤ 25 mV | 21.1 mV | fast, 125 °C | met |
-| Power at 10 MS/s | ≤ 2.2 mW | 2.14 mW | typical | met |
-| Input-referred noise (estimate from .noise) | ≤ 150 µV | 120 µV | typical | met |
-| E residual | ≤ 0.02 % | 0.0057 % | typical | met |
+| Gain error before trim, code 4 | ≤ 0.3 % | 0.019 % | fast, 125 °C | met |
+| Function, typical | ≤ 4 mV | 0.004 mV | typical | met |
+| Function, every corner | ≤ 4 mV | 0.157 mV | fast, 125 °C | met |
+| Phase margin, level shift | ≥ 60° | 87.0° | fast, −40 °C | met |
+| Phase margin, estimation | ≥ 45° | 85.4° | fast, −40 °C | met |
+| Phase margin, common mode | ≥ 45° | 67.0° | slow, −40 °C | met |
+| Start-up, output common mode | ≤ 25 mV | 15.0 mV | fast, 125 °C | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.097 mW | typical | met |
+| Input-referred noise (estimate from .noise) | ≤ 150 µV | 121 µV | typical | met |
+| E residual, typical | ≤ 0.02 % | 0.0066 % | typical | met |
+| E residual, every corner | ≤ 0.02 % | 0.167 % | slow, 125 °C | missed |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | met |
 | Model agreement, SNDR, logic bench, reset test, flow | | | | not built |
 
-The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.48 ns at least) meet the project's own rows.
+The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.48 ns at least) meet the project's own rows. The drawn cells' own rows, on their extracted netlists, are met at the three corners: OTA gain 53.9 dB at least, C_ch step error 0.003 LSB at most, and C_LS match 0.043 % at most. On the extracted core the trim balance sits above code 7 at typical and fast (doc/design_notes.md, section 2.3), so the stage benches are not yet run on it.
 
-The plot below shows the stage bench at typical, code 4, from the same run: the differential output against twice the input, one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+The plot below shows the stage bench at typical, code 4, from the previous release: the differential output against twice the input, one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
 
 ![Stage bench at typical](doc/stage_conversion.png)
+
+The drawn OTA is shown below. doc/plot_layout.py makes it and the plots of the other two cells from the generated GDS.
+
+![Drawn OTA](doc/layout_seclift_ota.png)
 
 ## 3 Pins
 
@@ -68,8 +73,8 @@ The stage's pins are listed below.
 
 ## 4 Building and testing
 
-The project needs ngspice (with libngspice), Yosys, Python 3 with NumPy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine.
+The project needs ngspice (with libngspice), Yosys, Magic, Python 3 with NumPy and pytest (and its klayout module for the layout plots), the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice, and runs layout/seclift_layout.tcl, which draws the three cells into build/layout/. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine, and runs `signoff run` on each configuration in signoff/: seclift.toml for the stage and one for each drawn cell. `make crossings`, `make mismatch` and `make scans` run the recorded sweeps outside CI.
 
 ## 5 Documents
 
-The datasheet sections are in doc/: the design review table (doc/design_review.rst) and the design notes (doc/design_notes.md), which hold the block figures, the switch sweep, the CPU budget and every design failure met so far.
+The datasheet sections are in doc/: the design review table (doc/design_review.rst) and the design notes (doc/design_notes.md), which hold the block figures, the trim analysis, the switch sweep, the CPU budget, the drawn core, the power breakdown, the crossings, the mismatch sweep and every design failure met so far.

@@ -2,39 +2,69 @@
 
 ## 1 Design
 
-The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side, C_LS is 1.0 pF per side, and C_ch is C_0 + code·C_u with C_0 = 0.04 pF and C_u = 0.12 pF. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
+The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, drawn as four 0.25 pF units. C_ch is code·C_u with C_u = 0.15 pF and no fixed part, drawn as units of C_u/2. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The vcmi diode runs at 20 µA. The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
 
-Figures in these notes come from the schematic. Each names the bench and the corner that made it.
+The OTA, the C_ch array and C_LS with its switches are drawn (section 6). Their configurations of kind analog simulate the extracted netlists. The stage benches of signoff/seclift.toml still simulate the schematics of all blocks, because on the extracted core the trim balance moves above the code range (section 2.3). Each figure below says which netlist made it.
 
-## 2 Block figures
+The stage and trim benches hold reset for 180 ns. The sequencer holds S in reset, so the summing nodes, which the operating point leaves near ground with every phase off, reach vcmi before the first conversion. With the short reset of the previous release they took five conversions to come within 0.001 % of gain.
 
-The axbeta bench holds the OTA in the amplify configuration with the bias block and prints the open-loop gain A, the folding-node gain A_x, G = Aβ, S = C_ch·A_x·β/C_LS and the C_ch that balances the charge (the letter's eq. 7). The table below is from `signoff sim signoff/seclift.toml axbeta --corner typical,slow,fast --at temp=-40,27,125` on this release, at each corner's own supply (1.8, 1.62 and 1.98 V). The last column is the drift after a trim at 27 °C, S·|ΔA_x/A_x|/G², taken from each temperature end to 27 °C on the same corner.
+## 2 Block figures and the trim
 
-| Corner | Temperature | A (dB) | A_x | G | S | Balance C_ch (fF) | GBW (MHz) | Drift S·|ΔA_x/A_x|/G² |
+### 2.1 OTA in the amplify configuration
+
+The axbeta bench holds the OTA in the amplify configuration with the bias block and prints the open-loop gain A, the folding-node gain A_x, G = Aβ, S = C_ch·A_x·β/C_LS, the C_ch that balances the charge (the letter's eq. 7) and span_pct, the code span that the letter's first-order term predicts, 7C_u(A_xβ − 1)/(C_LS·G²). The table below is from `signoff sim signoff/seclift.toml axbeta --corner typical,slow,fast --at temp=-40,27,125` with the drawn OTA extracted and the bias block as schematic, at each corner's own supply (1.8, 1.62 and 1.98 V).
+
+| Corner | Temperature | A (dB) | A_x | G | S | Balance C_ch (fF) | GBW (MHz) | span_pct (%) |
 |---|---|---|---|---|---|---|---|---|
-| Typical | -40 °C | 55.0 | 7.97 | 258 | 2.34 | 579 | 141 | 3.5e-05 % |
-| Typical | 27 °C | 54.5 | 8.05 | 246 | 2.37 | 568 | 117 | (trim point) |
-| Typical | 125 °C | 53.3 | 8.00 | 214 | 2.37 | 570 | 94 | 3.4e-05 % |
-| Slow | -40 °C | 54.6 | 8.11 | 248 | 2.38 | 566 | 123 | 1.6e-04 % |
-| Slow | 27 °C | 54.0 | 8.46 | 230 | 2.49 | 531 | 102 | (trim point) |
-| Slow | 125 °C | 52.0 | 8.71 | 184 | 2.58 | 508 | 83 | 2.3e-04 % |
-| Fast | -40 °C | 55.0 | 7.74 | 258 | 2.27 | 604 | 162 | 1.8e-05 % |
-| Fast | 27 °C | 54.7 | 7.70 | 251 | 2.27 | 605 | 133 | (trim point) |
-| Fast | 125 °C | 53.9 | 7.49 | 229 | 2.21 | 625 | 107 | 1.2e-04 % |
+| Typical | -40 °C | 55.0 | 7.97 | 253 | 2.30 | 598 | 142 | 0.0043 |
+| Typical | 27 °C | 54.5 | 8.06 | 241 | 2.33 | 586 | 118 | 0.0048 |
+| Typical | 125 °C | 53.3 | 8.00 | 210 | 2.32 | 588 | 95 | 0.0063 |
+| Slow | -40 °C | 54.6 | 8.07 | 243 | 2.33 | 587 | 123 | 0.0047 |
+| Slow | 27 °C | 54.0 | 8.42 | 226 | 2.44 | 551 | 103 | 0.0058 |
+| Slow | 125 °C | 52.0 | 8.68 | 181 | 2.52 | 526 | 84 | 0.0094 |
+| Fast | -40 °C | 55.0 | 7.78 | 254 | 2.24 | 620 | 163 | 0.0041 |
+| Fast | 27 °C | 54.7 | 7.73 | 246 | 2.24 | 621 | 135 | 0.0043 |
+| Fast | 125 °C | 53.9 | 7.51 | 224 | 2.18 | 643 | 109 | 0.0050 |
 
-The drift stays under 0.0003 %, so finding R1 of the review table does not bind at G near 250. A_x moves by 4.1 % at most over temperature (slow corner).
+The schematic OTA gives the same A and A_x within 0.1 dB and 1 % (the ota_gain row of signoff/seclift_ota.toml, extracted, against the previous release's table).
 
-The balance C_ch spans 508 to 625 fF over every corner and temperature, and 531 to 605 fF at 27 °C across process (74 fF). The code range, 7·C_u = 0.84 pF with C_u = 0.12 pF, is more than ten times that spread. It is that wide because the gain error does not cross zero at the balance C_ch, as the plan's analysis of λ = −1 predicts, and because charges that the block analysis does not hold (item 16 of section 6) move the crossing by process and by mismatch sample. C_0 was therefore placed from the trim bench's own code scans at 27 °C and 1.8 V on each process, so that code 0 lies below zero and code 7 above it at every process corner.
+### 2.2 What the code trims
 
-The code scans below are the signed gain errors at the trim point (27 °C, 1.8 V) that the trim bench printed when `bash .ci/run` ran on a clean clone of this release, in percent. The trim bench steps codes 0 and 7, the interpolated code and its neighbour within one transient.
+On the kit's settings the code moves the gain by the letter's first-order C_ch term, the change of 1 + λ by C_u(A_xβ − 1)/C_LS a step over G². Two runs on the extracted core at typical, 27 °C and 1.8 V, with the trim bench's own sequence, show it. With the 80 MHz clock, codes 0 and 7 gave −0.00929 % and −0.00103 %, a span of 0.0083 %. With every slot doubled (40 MHz), they gave −0.00783 % and −0.00258 %, a span of 0.0052 %, against 0.0050 % from span_pct scaled to the extracted C_u of 0.158 pF. The static span therefore agrees with the first-order term within 4 %. The rest of the span at 80 MHz, 0.003 %, is the E residual carried into L by C_ch (the plan's section 2), which grows with the code because C_ch loads E twice. The 13-fold span of the previous release came from the trim bench's missing kit settings (design review D1) and from reading code 0 before the summing nodes had settled.
 
-| Process | Code 0 | Codes near zero | Code 7 | Chosen code |
-|---|---|---|---|---|
-| tt | −0.0363 | −0.0047 (4), +0.0021 (5) | +0.0154 | 5 |
-| ss | −0.0413 | −0.0066 (3), +0.0018 (4) | +0.0251 | 4 |
-| ff | −0.0406 | −0.0002 (6), +0.0058 (7) | +0.0058 | 6 |
+The drift with the code held follows from the same term. span_pct rises by 30 % from 27 °C to 125 °C at typical (G falls from 241 to 210), and the trimmed error, which sits near zero at 27 °C, is estimated to move by less than half the span, under 0.003 %. The held errors of the trim rows (section 2.4) are larger, 0.017 % at typical and 0.022 % at fast, both at 125 °C, because the E residual grows at hot (0.087 % at typical, 125 °C, on the extracted core), and it reaches the output through C_ch as above.
 
-The range brackets zero at every process corner, with 0.0058 % of margin at the fast corner. All six fixed-seed mismatch samples at tt bracket zero too, at codes 4 to 7. C_0 was set to 0.04 pF when the crossing sat between codes 1 and 2 (−0.0064 % at code 0 and +0.0083 % at code 7 at tt). The last change to the vcmb replica (item 21 of section 6) moved the output common mode in E and L and, with it, the trim point by about −0.03 %, so the crossing now sits near the top of the range. C_0 must go back up toward 0.16 pF to center it, which was not run in this release.
+The code scans at 1.62, 1.8 and 1.98 V at typical (`make scans`) are in section 2.5.
+
+### 2.3 Range of the code
+
+The trim bench's scans on the schematic after the kit-settings fix, with C_0 = 0.12 pF and C_u = 0.12 pF, put the balance (zero error) at 0.18 pF at the slow corner's trim point, 0.57 pF at fast and 0.64 pF at typical. The range therefore starts at zero, and C_u = 0.15 pF leaves one code at the top. A span of 0.005 % cannot reach capacitor mismatch. C_s against C_f gives 0.011 % of differential gain error at one sigma, and covering three sigma each way would take about 20 times the present C_ch, which E cannot settle. That mismatch stays in the error budget, and the trim covers the process spread of the balance, which is what C_ch sets.
+
+On the extracted core the code-0 error moved from −0.0027 % to −0.0093 % at typical, and the balance to 1.23 pF at typical and 1.46 pF at fast, both above code 7 (1.1 pF). Removing the extracted cross-couplings of C_LS (9.7 fF from each top plate to the other output, 10 fF between the outputs and 35 fF between the top plates) moved it by under 0.0002 %, so the shift is not there, and its source is not yet found. A range that reaches 1.6 pF puts 0.9 pF at mid code, and the stage bench at code 7 (1.1 pF) on the extracted core left 0.091 % in E against 0.017 % at code 4 (0.63 pF). A run with the pair doubled in width and C_LS at 0.75 pF halved the E residual at code 4 (0.0082 %) but moved the balance only to 1.16 pF. This is the open item extracted_core of signoff/pending.
+
+### 2.4 Trim at the corners
+
+The table below lists the trim bench's figures from the whole `signoff run signoff/seclift.toml` of this release, on the schematic. Each point is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's supply and each temperature end.
+
+| Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) | Bracket (%) |
+|---|---|---|---|---|---|---|
+| Typical | −0.00432 | +0.00213 | 5 | +0.0098 | +0.0111 | 0.0021 |
+| Slow | −0.00404 | +0.00421 | 3 | +0.0048 | −0.0077 | 0.0040 |
+| Fast | −0.00319 | +0.00255 | 4 | −0.0006 | +0.0196 | 0.0025 |
+
+The trim bench and the stage bench were compared at the same code, corner, supply and temperature, the stage bench run at the trim's code with `--at code=N`. At fast, where the trim chose code 4, the stage's mid code, the two read −0.00060 % and −0.00083 % at −40 °C and +0.0196 % and +0.0195 % at 125 °C. At typical, code 5, they read +0.0098 % and +0.0097 % at −40 °C and +0.0111 % and +0.0110 % at 125 °C. At slow, code 3, they read −0.0077 % and −0.0080 % at 125 °C, but +0.0048 % and +0.0124 % at −40 °C and 1.62 V, 0.0075 % apart against the 0.005 % asked. That case is a listed miss. Its cause was not run down. The stage bench fits five levels and the trim bench one ±0.4 V pair, so the two differ by the stage's slight curvature as well.
+
+### 2.5 Code scans against the supply
+
+The scans below are the trim bench's codes 0 and 7 at typical and 27 °C with the trim point at each supply (`make scans`, schematic), beside span_pct from axbeta at the same point.
+
+| Supply | Code 0 (%) | Code 7 (%) | Span (%) | span_pct (%) | Ratio |
+|---|---|---|---|---|---|
+| 1.62 V | −0.00546 | +0.00430 | 0.0098 | 0.0056 | 1.74 |
+| 1.80 V | −0.00432 | +0.00213 | 0.0065 | 0.0047 | 1.37 |
+| 1.98 V | −0.00439 | +0.00102 | 0.0054 | 0.0042 | 1.30 |
+
+The first-order term predicts each span within a factor of two and the rise toward low supply, where G falls from 263 to 224. The excess is the E residual carried by C_ch (section 2.2), which grows as the OTA slows at low supply.
 
 ## 3 Switch on-resistance
 
@@ -49,7 +79,7 @@ The sweep below is the R_on of seclift_tg at its default 16/36 µm (the sampling
 | 1.01 | 369 | 492 | 736 | 1451 |
 | 1.21 | 205 | 273 | 411 | 819 |
 
-The run was `signoff sim signoff/seclift.toml switch_ron --corner slow` on this release.
+The run was `signoff sim signoff/seclift.toml switch_ron --corner slow` on the previous release. seclift_tg has not changed since.
 
 ## 4 Simulation tolerances
 
@@ -63,25 +93,56 @@ The benches run with reltol = 1e-5 and ngspice's other defaults. One run at half
 
 The halved tolerance moves the error by 0.00002 % at most. A tighter set (vntol = 0.1 µV, abstol = 0.1 pA, chgtol = 1e-17) took four times as long for a 120 ns run and moved the held output by 9 µV, which is 0.001 %.
 
+The stage and trim benches print every 0.2 ns instead of every 0.05 ns, which lifts the cap that the print step puts on ngspice's time step. The output edges are still resolved by the tolerance. Runs at typical, 125 °C, code 4, of the schematic (Python sessions on the trim bench's netlist) compare the two, and the long reset with one warm-up conversion against the short reset with five.
+
+| Run | Pair after warm-up | Next pairs |
+|---|---|---|
+| 0.05 ns, short reset, 1 warm-up | +0.0379 % | +0.0099, +0.0065, +0.0061, +0.0061, +0.0061 % |
+| 0.2 ns, long reset, 1 warm-up | +0.0062 % | +0.0061, +0.0061, +0.0061 % |
+
+The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
+
 ## 5 CPU time
 
-The times below are the wall times of each single-threaded ngspice run in a whole `signoff run signoff/seclift.toml` on this release's design one bias change before the last (item 21 of section 6), on 8 cores that were all busy (a ninth and tenth run of another job shared them). With one thread a run and no idle core, wall time stands for CPU time.
+The table below lists the runs of the whole `signoff run signoff/seclift.toml` of this release on 8 cores, with the trim scans of section 2.5 sharing the cores for part of it. Each time runs from a run's deck to its last file, one thread a run.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 9.1 min | 164 min |
-| stage | 7 | 5.5 min | 38 min |
-| startup | 6 | 2.9 min | 17 min |
-| loop | 6 | 2.3 min | 14 min |
-| axbeta | 6 | 30 s | 3 min |
-| noise | 1 | 35 s | 0.6 min |
-| clkgen and switch_ron | 4 | 25 s | 1.2 min |
+| trim | 18 | 3.0 min | 54 min |
+| stage | 7 | 2.5 min | 17 min |
+| startup | 6 | 2.5 min | 15 min |
+| loop | 6 | 1.4 min | 8.5 min |
+| clkgen, axbeta, noise and switch_ron | 11 | 0.2 min | 2.3 min |
 
-One conversion (100 ns) of the whole stage took 40 s in the stage bench under that load, twice the 21 s measured on an idle core. One trim run took 9.1 min, and the spec check took 30.5 min of wall time. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 27.4 min on the same 8 cores for that design and 27.2 min for the final one, of which the spec check took 27.1 min. Two runs of another job shared the cores during the first two of these runs.
+The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. @@CI@@
 
-The plan's budget of 110 CPU minutes assumed 2 min a stage run and 4 min a trim run. The measured total is 238 CPU minutes, of which the trim runs take 69 %. At 8 cores that fills 30 minutes before the model (6 min a run), the flow (5 min) and the planted faults are added. The redone budget therefore moves CPU out of the trim bench: its 12 mismatch runs can step the codes from a shorter warm-up, and the planted faults must aim at the short benches (axbeta, loop and noise, under 1 min each) and the model, as the plan says. Until then the CI run will exceed the 30-minute aim by the model and flow times.
+## 6 Drawn core
 
-## 6 Design failures
+The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl, one Magic session that places the kit's device generators at explicit coordinates and wires them on straight tracks. `make layout` writes build/layout/CELL.gds, and the script exits non-zero if Magic's DRC count of any cell is not zero or if any net's capacitor units are not centred on their array. Each cell has a configuration of kind analog with the three corners and one bench on the extracted netlist. The table below is from `signoff run` on each configuration of this release.
+
+| Cell | Area (µm²) | Matching | LVS | Row, typical / slow / fast (extracted) |
+|---|---|---|---|---|
+| seclift_ota | 3493 | pair as a cross-quad of 15-finger halves with end dummies, sinks swapped row by row, both halves mirrored, xp and xn trunks of equal length (91 fF each) | 13 devices, 13 ports | ota_gain 54.53 / 54.62 / 53.89 dB (at least 46) |
+| seclift_chch | 8808 | 28 units of 0.075 pF in a 10 × 6 array with a dummy ring, every net point-symmetric, bit wiring scaled with weight | 86 devices, 12 ports | chch_steps 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
+| seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with a dummy ring, switches beside their plates | 34 devices, 13 ports | cls_match 0.032 / 0.029 / 0.043 % (at most 0.5) |
+
+The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 150 fF, and the n side 0.3 % above the p side, because the xp bar crosses the bottom dummy row. C_LS extracts at 1.086 pF per side, of which 75 fF lies from the top plate to its own output in parallel with the unit capacitors. Plots: doc/layout_seclift_ota.png, doc/layout_seclift_chch.png and doc/layout_seclift_cls.png, made by `make layout-png`.
+
+## 7 Power
+
+The table below gives the supply current by block at typical, 27 °C and 1.8 V, on the schematic, from axbeta (OTA and bias block, each on its own supply) and the clkgen bench (clock generator with its estimated switch load, and sequencer).
+
+| Block | Current | Power |
+|---|---|---|
+| OTA | 1.000 mA | 1.800 mW |
+| Bias block, with the 10 µA bench current | 0.110 mA | 0.198 mW |
+| Clock generator | 0.107 mA | 0.192 mW |
+| Sequencer | 0.010 mA | 0.018 mW |
+
+The blocks sum to 2.21 mW, while the stage bench measures 2.097 mW from every supply pin in the whole run. The clkgen bench's switch load is an estimate, not the stage's own, and axbeta holds the OTA at one static level. On the extracted core the stage drew 2.109 mW at code 4 and 2.119 mW at code 7, which leaves 0.09 mW of the 0.1 mW margin that the plan asks for.
+
+
+## 10 Design failures
 
 Each failure met so far is listed with its cause and fix.
 
@@ -106,3 +167,11 @@ Each failure met so far is listed with its cause and fix.
 19. In the signoff run ngspice wrote the saved branch currents as i(@m...[id]) rather than @m...[id], so the stage bench's post stopped on a missing vector. The raw reader now looks a device parameter up under both names.
 20. The noise bench first took the sampled noise as the .noise of the differential summing node in S, 112 µV. That node also carries the bottom plates' own noise, which the capacitors follow without any change of charge, so it is not what the top plates hold when pse opens. The bench now reads the charge on C_s and C_f over their sum through high-impedance probes, 58 µV at typical, against 61 µV for 2kT over the 2.2 pF on each summing node (noise bench, schematic, an estimate from .noise).
 21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. Most of that offset came from the vcmb replica's single 1.2 µm sink fingers, which the kit's ss and ff models shifted about 5 mV more than the OTA's fifty-finger sinks. With only those sinks redrawn at the OTA's geometry, the offset fell from ±8.7 mV to ±1.6 mV in an axbeta run. The replica also carried no share of the tail, which left about 1.6 mV of the opposite sign. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. cmc now sits within 1.8 mV of vcmb at every corner (axbeta), and the startup figure fell to 21 mV at worst (fast, 125 °C). The startup bench reads the output exactly as pae crosses mid-supply, where the next stage's switch adds a spike of 5 to 8 mV at the fast corner, so the figure is pessimistic by that much.
+22. The trim bench opened its own ngspice session through libngspice without the kit's ngbehavior=hsa, which signoff's .spiceinit gives every deck. Multi-finger devices were read wrongly (25 mV on a four-finger PMOS diode at ss, 125 °C), the replicas missed the OTA, and every trim figure was off, by 0.05 % at the slow corner. Every library session now starts with signoff's .spiceinit lines, and tests/test_ngspice.py compares a session with a batch run under the kit's spinit.
+23. The trim bench measured code 0 in the first pair after three warm-up conversions, while the summing nodes were still settling from the operating point, where every phase is off and they sit near ground. Code 0 read up to 0.007 % low (slow corner), and the scans looked bent. The fixture now holds reset, and so S, for 180 ns, and one warm-up conversion is enough (section 4).
+24. The chosen C_ch range first kept a fixed C_0 of 0.12 pF. With the kit's settings the slow corner's balance lay at 0.18 pF, half a code above code 0, so C_0 was removed and C_u raised to 0.15 pF.
+25. Against the drawn OTA, the vcmb replica left cmc 7.5 mV off vcmb at ss and ff, where it had sat within 0.2 mV of the schematic OTA. Magic extracts a multi-finger device as one device a finger, and the kit's models read a finger of a four-finger device differently from a lone finger. Replicas built from single-finger instances brought the offset under 0.2 mV on the extracted OTA (axbeta, slow and fast). The stage benches still simulate the schematic OTA, so the replicas stay multi-finger until the extracted core is simulated, and then must change with it.
+26. Magic's device generators name a cell by a short hash of its parameters, and two different devices can get the same name (an NMOS of w 12, nf 1 and one of w 16, nf 2), in which case the second is drawn into the first. The layout script keeps a table of the cells it made and respells the width until the name is free.
+27. The axbeta bench's cmc search left its crossing in a vector of the .dc plot, which the later .op and .ac plots no longer hold, so a guard on it stopped the deck. The level is now kept in a shell variable. The search itself spans each bracket at a 25th of the step before, about 200 points instead of 1000, because the extracted OTA made the old search take 3 minutes.
+28. The C_LS configuration first held C_LS to 0.95 to 1.10 pF. The kit's MIM corners move the capacitance by +13 % and −12 %, so no size fits both ends. The row holds the two sides' match instead, 0.03 % against 0.5 %.
+29. On the extracted core the trim balance moved above code 7 (section 2.3). It is not yet mended, and the stage benches simulate the schematics until it is.
