@@ -114,7 +114,7 @@ The table below lists the runs of the whole `signoff run signoff/seclift.toml` o
 | loop | 6 | 1.4 min | 8.5 min |
 | clkgen, axbeta, noise and switch_ron | 11 | 0.2 min | 2.3 min |
 
-The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. @@CI@@
+The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 15.6 minutes of wall time on 8 cores, with the mismatch sweep and the crossings of sections 8 and 9 sharing the cores for most of it.
 
 ## 6 Drawn core
 
@@ -141,6 +141,63 @@ The table below gives the supply current by block at typical, 27 °C and 1.8 V, 
 
 The blocks sum to 2.21 mW, while the stage bench measures 2.097 mW from every supply pin in the whole run. The clkgen bench's switch load is an estimate, not the stage's own, and axbeta holds the OTA at one static level. On the extracted core the stage drew 2.109 mW at code 4 and 2.119 mW at code 7, which leaves 0.09 mW of the 0.1 mW margin that the plan asks for.
 
+
+## 8 Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on this release, on the schematic.
+
+| Crossing | Temperature | A (dB) | Balance C_ch (fF) | cmc − vcmb (mV) | PM, level shift | Start-up (mV) | R_on (Ω) |
+|---|---|---|---|---|---|---|---|
+| ff_low_hot | −40 °C | 53.9 | 635 | +1.97 | 88.7° | 9.2 | 224 |
+| ff_low_hot | 125 °C | 52.0 | 634 | +1.93 | 88.6° | 7.2 | |
+| ss_high | −40 °C | 55.9 | 535 | −1.94 | 87.8° | 3.6 | 209 |
+| ss_high | 125 °C | 54.4 | 512 | −2.00 | 87.8° | 2.4 | |
+| ss_passive_low | −40 °C | 54.6 | 566 | −1.71 | 99.0° | 2.9 | 701 |
+| ss_passive_low | 125 °C | 52.0 | 508 | −1.78 | 90.5° | 8.0 | |
+| ff_passive_high | −40 °C | 55.0 | 603 | +1.74 | 86.7° | 9.7 | 154 |
+| ff_passive_high | 125 °C | 53.9 | 625 | +1.71 | 87.2° | 11.8 | |
+
+Every row of these benches is met at every crossing. The estimation and common-mode margins are 85.5° and 65.9° at worst, and the clock generator's gaps lie between 0.74 and 1.47 ns with leads of 0.48 ns at least. The stage and trim benches were not run at the crossings.
+
+## 9 Mismatch sweep
+
+The table below is `make mismatch` on this release: the trim bench over 30 fixed-seed mismatch samples at typical, with the trim point and the point both at 27 °C and 1.8 V, on the schematic. The first line is the run without mismatch. benches/trim_table.py writes the table from the runs' logs.
+
+| Run | Code 0 (%) | Code 7 (%) | Chosen code | Bracket (%) | Held error (%) |
+|---|---|---|---|---|---|
+| typical_temp_27.0 | -0.0043 | +0.0021 | 5 | +0.0021 | +0.0000 |
+| typical_temp_27.0_sample_1 | -0.0204 | -0.0138 | 7 | -0.0138 | -0.0142 |
+| typical_temp_27.0_sample_2 | -0.0137 | -0.0066 | 7 | -0.0067 | -0.0068 |
+| typical_temp_27.0_sample_3 | +0.0063 | +0.0129 | 0 | -0.0063 | +0.0063 |
+| typical_temp_27.0_sample_4 | -0.0151 | -0.0088 | 7 | -0.0088 | -0.0091 |
+| typical_temp_27.0_sample_5 | -0.0148 | -0.0080 | 7 | -0.0080 | -0.0083 |
+| typical_temp_27.0_sample_6 | -0.0043 | +0.0020 | 5 | +0.0020 | -0.0001 |
+| typical_temp_27.0_sample_7 | -0.0170 | -0.0105 | 7 | -0.0105 | -0.0107 |
+| typical_temp_27.0_sample_8 | -0.0016 | +0.0048 | 2 | +0.0016 | +0.0001 |
+| typical_temp_27.0_sample_9 | +0.0082 | +0.0148 | 0 | -0.0082 | +0.0082 |
+| typical_temp_27.0_sample_10 | -0.0037 | +0.0027 | 4 | +0.0027 | -0.0003 |
+| typical_temp_27.0_sample_11 | +0.0042 | +0.0103 | 0 | -0.0042 | +0.0042 |
+| typical_temp_27.0_sample_12 | -0.0138 | -0.0080 | 7 | -0.0080 | -0.0083 |
+| typical_temp_27.0_sample_13 | -0.0141 | -0.0080 | 7 | -0.0080 | -0.0084 |
+| typical_temp_27.0_sample_14 | +0.0043 | +0.0103 | 0 | -0.0042 | +0.0042 |
+| typical_temp_27.0_sample_15 | +0.0035 | +0.0111 | 0 | -0.0035 | +0.0035 |
+| typical_temp_27.0_sample_16 | -0.0002 | +0.0060 | 0 | +0.0002 | -0.0002 |
+| typical_temp_27.0_sample_17 | -0.0011 | +0.0052 | 1 | +0.0011 | -0.0002 |
+| typical_temp_27.0_sample_18 | -0.0124 | -0.0057 | 7 | -0.0057 | -0.0060 |
+| typical_temp_27.0_sample_19 | +0.0024 | +0.0084 | 0 | -0.0024 | +0.0024 |
+| typical_temp_27.0_sample_20 | +0.0067 | +0.0125 | 0 | -0.0068 | +0.0068 |
+| typical_temp_27.0_sample_21 | -0.0043 | +0.0022 | 5 | +0.0022 | -0.0000 |
+| typical_temp_27.0_sample_22 | +0.0056 | +0.0122 | 0 | -0.0056 | +0.0056 |
+| typical_temp_27.0_sample_23 | +0.0132 | +0.0189 | 0 | -0.0132 | +0.0132 |
+| typical_temp_27.0_sample_24 | +0.0037 | +0.0098 | 0 | -0.0037 | +0.0037 |
+| typical_temp_27.0_sample_25 | -0.0090 | +0.0011 | 6 | +0.0011 | -0.0046 |
+| typical_temp_27.0_sample_26 | +0.0039 | +0.0106 | 0 | -0.0038 | +0.0038 |
+| typical_temp_27.0_sample_27 | -0.0051 | +0.0022 | 5 | +0.0022 | -0.0001 |
+| typical_temp_27.0_sample_28 | +0.0138 | +0.0205 | 0 | -0.0138 | +0.0138 |
+| typical_temp_27.0_sample_29 | -0.0076 | -0.0009 | 7 | -0.0009 | -0.0012 |
+| typical_temp_27.0_sample_30 | -0.0050 | +0.0015 | 5 | +0.0015 | -0.0008 |
+
+The code-0 error spreads from −0.020 % to +0.014 % over the samples, against a code span of 0.0065 %, so 18 of the 30 samples lie outside the range and their code sits at an end. This is the capacitor mismatch of C_s against C_f that section 2.3 puts outside the trim's reach, and the held error stays at 0.014 % at most. In sample 25 the held error (−0.0046 %) lies 0.004 % from the line through codes 0 and 7 at the chosen code, which is more than half a step, and its cause was not run down. The locked mismatch row, six samples at both temperature ends, gives 0.019 % at worst (README, section 2).
 
 ## 10 Design failures
 
