@@ -40,7 +40,7 @@ The code scans at 1.62, 1.8 and 1.98 V at typical (`make scans`) are in section 
 
 The trim bench's scans on the schematic after the kit-settings fix, with C_0 = 0.12 pF and C_u = 0.12 pF, put the balance (zero error) at 0.18 pF at the slow corner's trim point, 0.57 pF at fast and 0.64 pF at typical. The range therefore starts at zero, and C_u = 0.15 pF leaves one code at the top. A span of 0.005 % cannot reach capacitor mismatch. C_s against C_f gives 0.011 % of differential gain error at one sigma, and covering three sigma each way would take about 20 times the present C_ch, which E cannot settle. That mismatch stays in the error budget, and the trim covers the process spread of the balance, which is what C_ch sets.
 
-On the extracted core the code-0 error moved from −0.0027 % to −0.0093 % at typical, and the balance to 1.23 pF at typical and 1.46 pF at fast, both above code 7 (1.1 pF). Removing the extracted cross-couplings of C_LS (9.7 fF from each top plate to the other output, 10 fF between the outputs and 35 fF between the top plates) moved it by under 0.0002 %, so the shift is not there, and its source is not yet found. A range that reaches 1.6 pF puts 0.9 pF at mid code, and the stage bench at code 7 (1.1 pF) on the extracted core left 0.091 % in E against 0.017 % at code 4 (0.63 pF). A run with the pair doubled in width and C_LS at 0.75 pF halved the E residual at code 4 (0.0082 %) but moved the balance only to 1.16 pF. This is the open item extracted_core of signoff/pending.
+On the extracted core the code-0 error moved from −0.0027 % to −0.0093 % at typical, and the balance to 1.23 pF at typical and 1.46 pF at fast, both above code 7 (1.1 pF). Runs at typical with one cell extracted at a time (trim bench sequence, Python sessions) place the shift in C_LS. The extracted OTA alone gives −0.0050 % at code 0, the C_ch array alone −0.0044 %, and C_LS alone −0.0085 %, against −0.0043 % on the schematic. Within C_LS, removing its cross-couplings (9.7 fF from each top plate to the other output, 10 fF between the outputs and 35 fF between the top plates), its gate-line couplings or its capacitance to the supplies and vcm each left code 0 within 0.0002 % of −0.0085 %. Removing every extracted capacitance but the MIM units gave −0.0042 %, and removing only the six that lie in parallel with C_LS in L (75 fF from each top plate to its own output, 11 fF across each E switch and 9.5 fF across each L switch) gave −0.0043 %. The shift therefore comes from those capacitances, although a larger C_LS alone lowers λ. Why they act against the balance has not been worked out. A range that reaches 1.6 pF puts 0.9 pF at mid code, and the stage bench at code 7 (1.1 pF) on the extracted core left 0.091 % in E against 0.017 % at code 4 (0.63 pF). A run with the pair doubled in width and C_LS at 0.75 pF halved the E residual at code 4 (0.0082 %) but moved the balance only to 1.16 pF. This is the open item extracted_core of signoff/pending.
 
 ### 2.4 Trim at the corners
 
@@ -114,7 +114,7 @@ The table below lists the runs of the whole `signoff run signoff/seclift.toml` o
 | loop | 6 | 1.4 min | 8.5 min |
 | clkgen, axbeta, noise and switch_ron | 11 | 0.2 min | 2.3 min |
 
-The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 15.6 minutes of wall time on 8 cores, with the mismatch sweep and the crossings of sections 8 and 9 sharing the cores for most of it.
+The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 15.6 minutes of wall time on 8 cores, with the mismatch sweep and the crossings of sections 8 and 9 sharing the cores for most of it, and 15.7 minutes on the next commit with the runs of section 2.3 sharing them.
 
 ## 6 Drawn core
 
