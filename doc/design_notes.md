@@ -197,7 +197,7 @@ The table below is `make mismatch` on this release: the trim bench over 30 fixed
 | typical_temp_27.0_sample_29 | -0.0076 | -0.0009 | 7 | -0.0009 | -0.0012 |
 | typical_temp_27.0_sample_30 | -0.0050 | +0.0015 | 5 | +0.0015 | -0.0008 |
 
-The code-0 error spreads from −0.020 % to +0.014 % over the samples, against a code span of 0.0065 %, so 18 of the 30 samples lie outside the range and their code sits at an end. This is the capacitor mismatch of C_s against C_f that section 2.3 puts outside the trim's reach, and the held error stays at 0.014 % at most. In sample 25 the held error (−0.0046 %) lies 0.004 % from the line through codes 0 and 7 at the chosen code, which is more than half a step, and its cause was not run down. The locked mismatch row, six samples at both temperature ends, gives 0.019 % at worst (README, section 2).
+The code-0 error spreads from −0.020 % to +0.014 % over the samples, against a code span of 0.0065 %, so 21 of the 30 samples lie outside the range and their code sits at an end. This is the capacitor mismatch of C_s against C_f that section 2.3 puts outside the trim's reach, and the held error stays at 0.014 % at most. In sample 25 the held error (−0.0046 %) lies 0.004 % from the line through codes 0 and 7 at the chosen code, which is more than half a step, and its cause was not run down. The locked mismatch row, six samples at both temperature ends, gives 0.019 % at worst (README, section 2).
 
 ## 10 Design failures
 
