@@ -6,6 +6,11 @@ Seclift loop: differential and common-mode loop gain in E and L at codes 0 and 7
 .include spice/seclift_stage.spice
 .include benches/held_fixture.inc
 
+* KLU solves the drawn core's matrices about a quarter faster than the
+* default solver, with the same gain error to 0.000002 % (stage bench,
+* typical); it is not used for .noise, which it breaks.
+.option klu
+
 .control
 set num_threads=1
 set appendwrite
@@ -44,17 +49,37 @@ foreach entry 100 101 10 11
   alter vt1   dc = $&t_level
   alter vt0   dc = $&t_level
 
-  * cmc that puts the OTA outputs at vcm
-  dc vaidc 0.2 1.2 10m
+  * cmc that puts the OTA outputs at vcm, in four sweeps of 21 points at
+  * 50, 5, 0.5 and 0.05 mV, each over the two steps of the one before around
+  * its crossing. Each point of the drawn OTA costs about a second, so this
+  * takes 84 points where one coarse and one fine sweep at 0.5 mV took 162
+  * and left the output common mode up to 12 mV off. A failed meas keeps its
+  * previous value, so the level is checked after the op.
+  dc vaidc 0.2 1.2 50m
   let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
   meas dc coarse when cmerr=0
-  let low = coarse - 0.015
-  let top = coarse + 0.015
+  let low = coarse - 0.05
+  let top = coarse + 0.05
+  dc vaidc $&low $&top 5m
+  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
+  meas dc middle when cmerr=0
+  let low = middle - 0.005
+  let top = middle + 0.005
   dc vaidc $&low $&top 0.5m
+  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
+  meas dc close when cmerr=0
+  let low = close - 0.0005
+  let top = close + 0.0005
+  dc vaidc $&low $&top 0.05m
   let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
   meas dc fine when cmerr=0
   alter vaidc dc = $&fine
   op
+  let cmcheck = abs((v(fp) + v(fn)) / 2 - v(vcm))
+  if cmcheck > 0.01
+    echo "loop: output common mode $&cmcheck V off vcm"
+    quit 1
+  end
 
   * differential voltage, differential current, common voltage, common current
   alter vtp acmag = 0.5

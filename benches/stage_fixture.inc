@@ -28,8 +28,8 @@ vclk   clks  0     pulse(0 {vdd} 6.25n 0.1n 0.1n 6.15n 12.5n)
 rclk   clks  clk   50
 
 * Reset is held over fifteen rising edges, so slot 0 starts at 168.75 ns.
-* The sequencer holds S in reset, and the summing nodes, which the operating
-* point leaves near ground, reach vcmi within those 150 ns. Through 25 ns of S
-* a conversion they took five conversions to within 0.001 % of gain.
+* The sequencer's reset is asynchronous, so S is on from the operating point
+* and the summing nodes sit at vcmi throughout. Their common mode still
+* settles over about five conversions at ss (design notes, section 10).
 vrst   rsts  0     pwl(0 0 180n 0 180.1n {vdd})
 rrst   rsts  rst_n 50

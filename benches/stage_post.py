@@ -23,7 +23,8 @@ def main():
         print(f"level {record['vin']:+.4f} V: out {record['vout']:+.6f} V,"
               f" E left {1e6 * record['e_left']:.1f} uV")
     for name in ("gain_error_pct", "gain_error_signed_pct", "out_err_mv",
-                 "power_mw", "e_residual_pct", "offset_mv"):
+                 "power_mw", "e_residual_pct", "offset_mv",
+                 "pair_error_signed_pct"):
         print(f"{name} = {result[name]:.6g}")
 
 

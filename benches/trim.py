@@ -73,6 +73,9 @@ vinps  vinps 0     pwl({levels_p})
 vinns  vinns 0     pwl({levels_n})
 rinp   vinps vinp  50
 rinn   vinns vinn  50
+
+* KLU, as in the stage bench: the same gain error, a quarter faster
+.option klu
 .end
 """
     path = os.path.join(folder, "trim.sp")

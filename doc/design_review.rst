@@ -106,9 +106,10 @@ logic.
        scans.
      - tests/test_ngspice.py compares a library session with a batch run
        under the kit's own spinit and fails without the setting. Trim against
-       stage at the trim's code at each corner (design notes, section 2.4):
-       within 0.0002 % at typical and fast and at slow, 125 °C, but 0.0075 %
-       apart at slow, −40 °C, a listed miss.
+       stage at the trim's code at each corner and temperature end, on the
+       extracted core (design notes, section 2.4): the stage bench's ±0.4 V
+       pair (pair_error_signed_pct) and the trim bench's held pair agree
+       within 0.0005 %, the 0.005 % asked.
    * - D2
      - Six mismatch samples spread the code-0 error over 0.033 %, more than
        the whole code range.
@@ -118,11 +119,13 @@ logic.
        (0.011 % differential, one sigma) would need about 20 times the
        present C_ch, so it stays in the error budget. The range starts at
        zero C_ch (no C_0) with C_u = 0.15 pF and brackets the balance at the
-       three process corners on the schematic. On the extracted core the
-       balance moves above code 7, which stays open (extracted_core in
-       signoff/pending).
-     - trim_brackets_zero at every corner. make mismatch (30 samples at
-       typical, design notes, section 9).
+       three process corners. On the first extracted core the balance moved
+       above code 7. The cause was a coupling across the output switch that
+       acts first order in 1/G. It is cancelled by a neutralising MIM on each
+       side and bus order (design notes, section 2.3), and the range brackets
+       zero on the extracted core at every corner.
+     - trim_brackets_zero at every corner on the extracted core. make
+       mismatch (30 samples at typical, design notes, section 9).
    * - D3
      - The code span was 13 times the first-order C_ch term, so the trim
        mechanism and its drift were unnamed.
@@ -137,18 +140,26 @@ logic.
    * - D4
      - E leaves 0.13 % at ss, 125 °C against the 0.02 % that R2 asks.
      - Costs margin at the slow corner
-     - The project row e_residual_corners holds E to 0.02 % at every corner
-       and temperature, and stays open where it is missed. The share that
-       reaches the output is bounded by the held gain error after trim, under
-       0.025 % at 125 °C.
-     - e_residual at typical, e_residual_corners, gain_error_trimmed.
+     - E is not settled to 0.02 % at 125 °C (0.27 % at slow, 125 °C, mid
+       code, extracted). The share that reaches the output was measured by
+       doubling every slot: at slow, 125 °C, 0.04 of the residual at the
+       trimmed code 1 (0.0019 %), and 0.11 at code 2 on an earlier state.
+       The held gain error after trim on the extracted core, which contains
+       it, is within 0.028 % at every corner and
+       temperature. The project row e_residual_corners stays open in
+       signoff/pending after three recorded attempts (design notes, section
+       2.6).
+     - e_residual at typical, e_residual_corners, gain_error_trimmed and its
+       stretch row, the 80 and 40 MHz runs of design notes, section 2.6.
    * - D5
      - Power was 2.135 mW against 2.2 mW with the bias block at 0.13 mA, and
        extraction adds switched capacitance.
      - Misses the power row after extraction
-     - The vcmi diode runs at 20 µA instead of 40 µA, so the bias block draws
-       0.11 mA. The breakdown by block is in the design notes. On the
-       extracted core the stage drew 2.109 mW, 0.09 mW under the limit.
+     - The vcmi diode runs at 20 µA instead of 40 µA, and the vcmb replica at
+       20 µA instead of 40 µA in single-finger instances, so the bias block
+       draws 0.100 mA. The breakdown by block is in the design notes. On the
+       extracted core the stage draws 2.092 mW, 0.108 mW under the
+       limit.
      - power row on the extracted stage. axbeta and clkgen currents.
    * - D6
      - Five benches were referenced by no configuration or target.
@@ -161,12 +172,15 @@ logic.
      - A wider code span adds capacitance to the E load and the folding
        nodes at code 7.
      - Costs margin
-     - The range starts at zero, so code 7 holds 1.05 pF per side. On the
-       extracted core code 7 leaves 0.091 % in E against 0.017 % at code 4,
-       at 2.12 mW, which is why the range was not widened to the extracted
-       balance (D2).
-     - stage at code 7 (signoff sim ... stage --at code=7), design notes,
-       section 2.3.
+     - The range starts at zero, so code 7 holds 1.05 pF per side. At
+       typical and 27 °C, code 7 leaves 0.094 % in E at 2.084 mW on the
+       extracted core and 0.043 % at 2.066 mW on the schematic, against
+       0.016 % at code 4 (extracted). The extracted balance was therefore
+       brought back into the range (D2) rather than the range widened. The
+       trimmed codes are 1 to 5 at the three corners.
+     - stage at code 7 (signoff sim signoff/seclift.toml stage --corner
+       typical --at temp=27 --at code=7, with and without --schematic),
+       design notes, section 2.3.
    * - E5
      - A binary array with one bit-0 unit per side cannot be common centroid.
      - A stated requirement unchecked

@@ -1180,6 +1180,14 @@ set cls_vss_x    54.0
 
 set cls_nfet_bus {pe 1.5  peb 2.3  ps 3.1  pl 3.9}
 set cls_pfet_bus {psb 43.6  plb 44.4  peb 45.2  pe 46.0}
+# The OTA output swings by the whole output step when L begins, while the
+# output node holds its charge, so a coupling between them acts G times
+# larger than a capacitor at the output (design notes, section 2.3). The
+# neutralising capacitors below cancel it. With the OTA output bus beside
+# the output bus the coupling is 11.6 fF, which the kit's smallest MIM
+# (9.2 fF) cancels to within 2.4 fF; with the level-shift bus between them
+# it was 7.5 fF, which the MIM overcorrected by 2 fF and left the slow
+# corner's balance at code 0.
 set cls_track    {oap 19.2  oan 19.2  voutp 20.2  voutn 20.2
                   lpp 21.2  lpn 21.2  vcm 22.2}
 
@@ -1343,6 +1351,47 @@ core_paint metal2 -1.2 [expr {$cls_y - 0.19}] -0.08 [expr {$cls_y + 0.19}]
 core_paint metal2 0.08 [expr {$cls_y - 0.19}] 1.2 [expr {$cls_y + 0.19}]
 core_cut via2 -0.95 $cls_y 0.28
 core_cut via2 0.95 $cls_y 0.28
+
+#------------------------------------------------------------------------------
+# Neutralising capacitors
+#------------------------------------------------------------------------------
+
+# Each output node gets the kit's smallest MIM (2 x 2 um) to the other
+# side's OTA output, which cancels the coupling from its own OTA output
+# (design notes, section 2.3). Both sit above the output short: the voutp
+# one nearer the buses, the voutn one above it and mirrored, so that the
+# four met4 risers nest without crossing. The top plate takes the output
+# node and the met3 bottom plate the OTA output.
+proc cls_neutraliser {name top bottom y flip xtop xbottom} {
+    global cls_track
+    set sign [expr {$flip ? -1.0 : 1.0}]
+    core_box [expr {-1.93}] [expr {$y - 1.2}] [expr {-1.93}] [expr {$y - 1.2}]
+    core_gencell sky130_fd_pr__cap_mim_m3_1 $name {w 2 l 2}
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    # top plate: west of the centre on the unflipped cell
+    set yt [dict get $cls_track $top]
+    set xt [expr {$sign * $xtop}]
+    core_paint metal4 [expr {min($xt, $sign * -0.8) - 0.2}] [expr {$y - 0.2}] \
+        [expr {max($xt, $sign * -0.8) + 0.2}] [expr {$y + 0.2}]
+    core_paint metal4 [expr {$xt - 0.2}] [expr {$yt - 0.225}] \
+        [expr {$xt + 0.2}] [expr {$y + 0.2}]
+    core_via $xt $yt via3 0.32 {m4 0.45 0.45}
+    # bottom plate: the generator's met4 strip on the east side
+    set yb [dict get $cls_track $bottom]
+    set xb [expr {$sign * $xbottom}]
+    core_paint metal4 [expr {min($xb, $sign * 1.67) - 0.2}] [expr {$y - 0.2}] \
+        [expr {max($xb, $sign * 1.67) + 0.2}] [expr {$y + 0.2}]
+    core_paint metal4 [expr {$xb - 0.2}] [expr {$yb - 0.225}] \
+        [expr {$xb + 0.2}] [expr {$y + 0.2}]
+    core_via $xb $yb via3 0.32 {m4 0.45 0.45}
+}
+
+cls_neutraliser XCNP voutp oan 26.5 0 -1.3 1.65
+cls_neutraliser XCNN voutn oap 31.0 1 -2.6 2.6
 
 #------------------------------------------------------------------------------
 # Buses, taps and well

@@ -19,7 +19,9 @@ module seclift_seq (
 
     assign slot_next = slot + 3'd1;
 
-    always_ff @(posedge clk) begin
+    // Reset is asynchronous, so S is held from power-up on, before the clock
+    // runs, and the summing nodes follow vcmi through the supply ramp.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) slot <= 3'd0;
         else        slot <= slot_next;
     end
@@ -30,7 +32,7 @@ module seclift_seq (
 
     // The next slot is decoded into the registers, so the phase outputs are
     // flip-flop outputs and never glitch.
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rs <= 1'b1;
             re <= 1'b0;

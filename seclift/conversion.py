@@ -21,6 +21,9 @@ E_GUARD = 0.6e-9
 # ahead of the switch's own feed-through
 EDGE_GUARD = 0.3e-9
 
+# Levels within this share of the largest form the full-scale pair
+FULL_SCALE_SHARE = 0.95
+
 
 #------------------------------------------------------------------------------
 # Conversions
@@ -83,6 +86,14 @@ def figures(plot, skip=0, branches=()):
         "gain_error_signed_pct": gainfit.error_signed_pct(fitted),
         "out_err_mv": gainfit.out_err_mv(vin, vout),
     }
+
+    # The trim bench reads its error from one +-0.4 V pair, so the stage also
+    # gives the fit over its full-scale levels alone, to compare like with like
+    full = np.abs(vin) >= FULL_SCALE_SHARE * np.max(np.abs(vin))
+    if np.count_nonzero(vin[full] > 0) == 0 or np.count_nonzero(vin[full] < 0) == 0:
+        raise MeasurementError("no full-scale level of each sign")
+    pair_gain, _ = gainfit.fit(vin[full], vout[full])
+    result["pair_error_signed_pct"] = gainfit.error_signed_pct(pair_gain)
 
     residuals = [100.0 * record["e_left"] / abs(record["e_end"])
                  for record in records if abs(record["vin"]) > 0.05]

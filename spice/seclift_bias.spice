@@ -15,7 +15,7 @@
 XR0   ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA reference diode
 XR1   vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vbp diode
 XR2   vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vcp diode
-XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=1    nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ 20 uA into the vcmi diode
+XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=7.2 l=1    nf=6 ad=2.09 as=2.09 pd=17.88 ps=17.88  $ 30 uA into the vcmi diode
 
 *------------------------------------------------------------------------------
 * Top loads (vbp)
@@ -47,7 +47,8 @@ XC4   xc    vcn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.2      ad=0.12 as
 XD1   yd    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5       ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, one load finger
 XD2   vbn   vcp   yd   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25      ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
 XD3   vbn   vcn   xd   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25      ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one OTA cascode finger
-XD4   xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ two OTA sink fingers
+XD4a  xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98  $ two OTA sink fingers
+XD4b  xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 *------------------------------------------------------------------------------
 * Input common mode (vcmi)
@@ -55,31 +56,39 @@ XD4   xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=0.5  nf=2 ad=0.70 as
 
 * A narrow pair-type diode in strong inversion drops 0.2 to 0.3 V more than
 * the pair itself, which is the headroom left across the tail. vcmi takes
-* the top plates' charge in every S, so it runs at 20 uA to keep its
+* the top plates' charge in every S, so it runs at 30 uA to keep its
 * impedance low. At 10 uA, with the CMFB of that time, it was charge-pumped
-* 0.17 V down within 700 ns.
-XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=2 ad=0.29 as=0.29 pd=3.16  ps=3.16   $ 20 uA in strong inversion, 10 uA a finger
+* 0.17 V down within 700 ns. At 20 uA the summing nodes' common mode took
+* about five conversions to settle after reset, and the first pair of the
+* trim bench read 0.0018 % off at ss; at 30 uA it reads 0.0014 % off.
+XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 nf=3 ad=0.44 as=0.44 pd=4.74  ps=4.74   $ 30 uA in strong inversion, 10 uA a finger
 
 *------------------------------------------------------------------------------
 * CMFB level (vcmb)
 *------------------------------------------------------------------------------
 
-* Half-circuit replica of one OTA side at 1/12.5 of its sinks, in the OTA's
-* own finger widths. As in the OTA, a load path through both cascodes and a
+* Half-circuit replica of one OTA side at 1/25 of its sinks (20 uA), in the
+* OTA's own finger widths. As in the OTA, a load path through both cascodes and a
 * tail share through pair fingers on vcmi meet at the folding node, where
 * fixed and cmc sinks take them. The cmc sinks are diode-connected through
 * the n cascode, so vcmb is the level at which one OTA side balances.
 *
-* Keep four fingers a sink. With one finger a sink, cmc sat 9 mV off vcmb
-* at ss and ff against the fifty-finger OTA sinks, with two 3.3 mV and with
-* four 1.7 mV.
-XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two load fingers
-XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two p cascode fingers
-XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=1.16 as=1.16 pd=9.16  ps=9.16   $ two n cascode fingers
-XF4   xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four fixed sink fingers
-XF5   xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8 l=0.5  nf=4 ad=1.39 as=1.39 pd=11.92 ps=11.92  $ four cmc sink fingers
-XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.5  nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16  $ two tail fingers, the half-tail share
-XF7   xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=15  l=0.18 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ three pair fingers, nearest the pair's 7.3 uA a finger
+* Every finger is its own instance, because the stage runs on the drawn OTA,
+* which is extracted as one device a finger, and the kit's models read a
+* finger of a multi-finger device differently from a lone one: a replica
+* with nf = 4 sinks left cmc 7.5 mV off vcmb at ss and ff. With lone fingers
+* on both sides the finger count no longer matters, so the replica runs at
+* half its former 40 uA, for the power margin.
+XF1   yf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one load finger
+XF2   vcmb  vcp   yf   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one p cascode finger
+XF3   vcmb  vcn   xf   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one n cascode finger
+XF4a  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98  $ two fixed sink fingers
+XF4b  xf    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XF5a  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98  $ two cmc sink fingers
+XF5b  xf    vcmb  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35 pd=2.98 ps=2.98
+XF6   tf    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.5  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one tail finger, the half-tail share
+XF7a  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two pair fingers, 5.5 uA a finger against the pair's 7.3 uA
+XF7b  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Hold vcmb on 1 pF. It is sampled onto cmc and the refresh caps as ps falls,
 * just after pse has kicked vcmi 0.17 V up, and the tail share follows vcmi.

@@ -61,6 +61,21 @@ XLLN  oan   lpn   pl  plb vdd vss seclift_tg wn=16 wp=36  nfn=2 nfp=2
 XRSN  voutn vcm   ps  psb vdd vss seclift_tg wn=8  wp=18  nfn=1 nfp=2
 
 *------------------------------------------------------------------------------
+* Neutralising capacitors
+*------------------------------------------------------------------------------
+
+* When L begins the OTA output falls by the whole output step, while the
+* output node holds its charge. A capacitance C_a from oap to voutp (the E
+* switch's own straps, the wiring) then moves C_a times the step onto C_LS,
+* a gain error of C_a/(C_LS G), first order in 1/G. The drawn core's 11 fF
+* moved the trim balance by 0.6 pF. A capacitor from the other side's OTA
+* output, which falls by the opposite step, cancels it. The kit's smallest
+* MIM (2 um, 9.2 fF) is used; the drawn core keeps about 7 fF from oap to
+* voutp (design notes, section 2.3). Top plate on the output node.
+XCNP voutp oan sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCNN voutn oap sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+*------------------------------------------------------------------------------
 * OTA output short
 *------------------------------------------------------------------------------
 

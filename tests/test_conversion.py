@@ -56,7 +56,32 @@ def test_low_gain_reads_as_a_positive_error():
     result, _ = conversion.figures(synthetic(gain=1.996), skip=2)
     assert result["gain_error_pct"] == pytest.approx(0.2, rel=1e-4)
     assert result["gain_error_signed_pct"] == pytest.approx(-0.2, rel=1e-4)
+    assert result["pair_error_signed_pct"] == pytest.approx(-0.2, rel=1e-4)
     assert result["out_err_mv"] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_pair_error_of_a_curved_stage():
+    # Full-scale levels at gain 1.996 (0.2 % low), the half-scale ones at 2:
+    # the pair reads -0.2 %, the five-level fit a smaller deficit
+    plot = synthetic()
+    half = np.abs(plot["v(vinp)"] - plot["v(vinn)"]) < 0.3
+    for name, sign in (("v(voutp)", 1.0), ("v(voutn)", -1.0)):
+        vout = (plot[name] - 0.9) * sign
+        plot[name] = 0.9 + sign * np.where(half, vout, vout * 0.998)
+    result, _ = conversion.figures(plot, skip=2)
+    assert result["pair_error_signed_pct"] == pytest.approx(-0.2, rel=1e-3)
+    assert -0.2 < result["gain_error_signed_pct"] < -0.1
+
+
+def test_pair_needs_both_signs():
+    global LEVELS
+    saved = LEVELS
+    LEVELS = [0.0, 0.0, 0.0, 0.4, 0.4, 0.2, -0.2]
+    try:
+        with pytest.raises(MeasurementError):
+            conversion.figures(synthetic(), skip=2)
+    finally:
+        LEVELS = saved
 
 
 def test_e_residual_of_slow_settling():

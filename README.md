@@ -2,7 +2,7 @@
 
 Seclift is a fully differential ×2 flip-around switched-capacitor gain stage on SKY130 for the 12-bit telemetry ADC of a power-management chip. It converts at 10 MS/s with a 1.6 Vpp differential output from 1.62 V to 1.98 V over −40 °C to 125 °C. Charge-compensated correlated level shifting (CC-CLS) around a single-stage folded-cascode OTA raises the loop gain toward the square of the OTA's own, and a 3-bit C_ch trim array sets the charge balance. The code is trimmed once at 27 °C and 1.8 V and then held.
 
-The OTA, the C_ch array and C_LS with its switches are drawn from Magic's device generators in common centroid, and each passes DRC and LVS in a configuration of its own with a bench on its extracted netlist. The stage benches still simulate the schematics, because on the extracted core the trim balance moves above the code range (doc/design_notes.md, section 2.3). Every stage figure below comes from the schematic.
+The OTA, the C_ch array and C_LS with its switches are drawn from Magic's device generators in common centroid, and each passes DRC and LVS in a configuration of its own with a bench on its extracted netlist. Every stage bench simulates those three extracted netlists together with the schematics of the blocks that are not drawn (bias, CMFB, switches, clock generator, sequencer).
 
 ## 1 Block diagram
 
@@ -22,32 +22,32 @@ A conversion takes eight 12.5 ns slots: S (sample, slots 0 and 1), E (estimate, 
 
 ## 2 Results
 
-The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the schematic. Rows not met stand in signoff/pending with their best figure.
+The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the extracted OTA, C_ch array and C_LS, with the other blocks as schematics; signoff's own table calls these "on the schematic" because not every cell is drawn. Rows not met stand in signoff/pending with their best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error after trim, code held | ≤ 0.08 % | 0.020 % | fast, 125 °C | met |
-| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.019 % | typical, −40 °C, sample 3 | met |
-| Gain error after trim (stretch) | ≤ 0.04 % | 0.020 % | fast, 125 °C | met |
-| Code range brackets zero at the trim point | ≥ 0 % | 0.0021 % | typical | met |
-| Balance C_ch, positive | ≥ 0 fF | 508 fF | slow, 125 °C | met |
-| Gain error before trim, code 4 | ≤ 0.3 % | 0.019 % | fast, 125 °C | met |
-| Function, typical | ≤ 4 mV | 0.004 mV | typical | met |
-| Function, every corner | ≤ 4 mV | 0.157 mV | fast, 125 °C | met |
-| Phase margin, level shift | ≥ 60° | 87.0° | fast, −40 °C | met |
-| Phase margin, estimation | ≥ 45° | 85.4° | fast, −40 °C | met |
-| Phase margin, common mode | ≥ 45° | 67.0° | slow, −40 °C | met |
-| Start-up, output common mode | ≤ 25 mV | 15.0 mV | fast, 125 °C | met |
-| Power at 10 MS/s | ≤ 2.2 mW | 2.097 mW | typical | met |
-| Input-referred noise (estimate from .noise) | ≤ 150 µV | 121 µV | typical | met |
-| E residual, typical | ≤ 0.02 % | 0.0066 % | typical | met |
-| E residual, every corner | ≤ 0.02 % | 0.167 % | slow, 125 °C | missed |
+| Gain error after trim, code held (extracted core) | ≤ 0.08 % | 0.028 % | slow, 125 °C | met |
+| Gain error after trim, 6 mismatch samples (extracted core) | ≤ 0.08 % | 0.019 % | typical, −40 °C, sample 4 | met |
+| Gain error after trim (stretch) | ≤ 0.04 % | 0.028 % | slow, 125 °C | met |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0010 % | slow | met |
+| Balance C_ch, positive | ≥ 0 fF | 526 fF | slow, 125 °C | met |
+| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | slow, −40 °C | met |
+| Function, typical | ≤ 4 mV | 0.015 mV | typical | met |
+| Function, every corner | ≤ 4 mV | 0.149 mV | fast, 125 °C | met |
+| Phase margin, level shift (extracted core) | ≥ 60° | 86.9° | fast, −40 °C | met |
+| Phase margin, estimation | ≥ 45° | 85.1° | fast, −40 °C | met |
+| Phase margin, common mode | ≥ 45° | 69.5° | slow, −40 °C | met |
+| Start-up, output common mode | ≤ 25 mV | 1.18 mV | typical, −40 °C | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | met |
+| Input-referred noise (estimate from .noise) | ≤ 150 µV | 113 µV | typical | met |
+| E residual, typical | ≤ 0.02 % | 0.016 % | typical | met |
+| E residual, every corner | ≤ 0.02 % | 0.273 % | slow, 125 °C | missed |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | met |
 | Model agreement, SNDR, logic bench, reset test, flow | | | | not built |
 
-The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.48 ns at least) meet the project's own rows. The drawn cells' own rows, on their extracted netlists, are met at the three corners: OTA gain 53.9 dB at least, C_ch step error 0.003 LSB at most, and C_LS match 0.043 % at most. On the extracted core the trim balance sits above code 7 at typical and fast (doc/design_notes.md, section 2.3), so the stage benches are not yet run on it.
+The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.43 ns at least) meet the project's own rows. The drawn cells' own rows, on their extracted netlists, are met at the three corners: OTA gain 53.9 dB at least, C_ch step error 0.003 LSB at most, and C_LS match 0.062 % at most. What E leaves unsettled at 125 °C is measured at the output in doc/design_notes.md, section 2.6.
 
-The plot below shows the stage bench at typical, code 4, from the previous release: the differential output against twice the input, one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+The plot below shows the stage bench at typical, code 4, on the schematic of an earlier release: the differential output against twice the input, one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
 
 ![Stage bench at typical](doc/stage_conversion.png)
 
@@ -66,7 +66,7 @@ The stage's pins are listed below.
 | vcm | in | output common mode, vdd/2 from an external reference |
 | ibias | in | 10 µA bench current, flowing into the pin |
 | clk | in | 80 MHz clock |
-| rst_n | in | synchronous reset to S, active low |
+| rst_n | in | reset to S, active low and asynchronous, so S is held from power-up on |
 | t2, t1, t0 | in | C_ch trim code, code 0 the smallest C_ch |
 | pa, pab, pae, paeb | out | amplify phase and its early copy, for the next stage's switches |
 | vdd, vss | supply | 1.62 V to 1.98 V |

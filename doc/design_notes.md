@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, drawn as four 0.25 pF units. C_ch is code·C_u with C_u = 0.15 pF and no fixed part, drawn as units of C_u/2. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The vcmi diode runs at 20 µA. The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
+The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, drawn as four 0.25 pF units, and each output node has a 9.2 fF MIM to the other side's OTA output that cancels the coupling across the output switch (section 2.3). C_ch is code·C_u with C_u = 0.15 pF and no fixed part, drawn as units of C_u/2. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The vcmi diode runs at 30 µA, and the vcmb replica at 20 µA in single-finger instances (section 7). The sequencer's reset is asynchronous, so S is held from power-up on (section 10, item 31). The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
 
-The OTA, the C_ch array and C_LS with its switches are drawn (section 6). Their configurations of kind analog simulate the extracted netlists. The stage benches of signoff/seclift.toml still simulate the schematics of all blocks, because on the extracted core the trim balance moves above the code range (section 2.3). Each figure below says which netlist made it.
+The OTA, the C_ch array and C_LS with its switches are drawn (section 6). Their configurations of kind analog simulate the extracted netlists, and so does every bench of signoff/seclift.toml, with the bias block, the CMFB, the switches, the clock generator and the sequencer as schematics. signoff labels those figures "on the schematic" because some cells are not drawn, but the core in them is extracted. Each figure below says which netlist made it.
 
-The stage and trim benches hold reset for 180 ns. The sequencer holds S in reset, so the summing nodes, which the operating point leaves near ground with every phase off, reach vcmi before the first conversion. With the short reset of the previous release they took five conversions to come within 0.001 % of gain.
+The stage and trim benches hold reset for 180 ns. The sequencer's reset is asynchronous, so S is on from the operating point on and the summing nodes start at vcmi. Their common mode still settles over about five conversions at ss (section 10, item 32).
 
 ## 2 Block figures and the trim
 
@@ -30,9 +30,9 @@ The schematic OTA gives the same A and A_x within 0.1 dB and 1 % (the ota_gain r
 
 ### 2.2 What the code trims
 
-On the kit's settings the code moves the gain by the letter's first-order C_ch term, the change of 1 + λ by C_u(A_xβ − 1)/C_LS a step over G². Two runs on the extracted core at typical, 27 °C and 1.8 V, with the trim bench's own sequence, show it. With the 80 MHz clock, codes 0 and 7 gave −0.00929 % and −0.00103 %, a span of 0.0083 %. With every slot doubled (40 MHz), they gave −0.00783 % and −0.00258 %, a span of 0.0052 %, against 0.0050 % from span_pct scaled to the extracted C_u of 0.158 pF. The static span therefore agrees with the first-order term within 4 %. The rest of the span at 80 MHz, 0.003 %, is the E residual carried into L by C_ch (the plan's section 2), which grows with the code because C_ch loads E twice. The 13-fold span of the previous release came from the trim bench's missing kit settings (design review D1) and from reading code 0 before the summing nodes had settled.
+On the kit's settings the code moves the gain by the letter's first-order C_ch term, the change of 1 + λ by C_u(A_xβ − 1)/C_LS a step over G². Two runs on the previous release's extracted core (before the neutralising capacitors of section 2.3) at typical, 27 °C and 1.8 V, with the trim bench's own sequence, show it. With the 80 MHz clock, codes 0 and 7 gave −0.00929 % and −0.00103 %, a span of 0.0083 %. With every slot doubled (40 MHz), they gave −0.00783 % and −0.00258 %, a span of 0.0052 %, against 0.0050 % from span_pct scaled to the extracted C_u of 0.158 pF. The static span therefore agrees with the first-order term within 4 %. The rest of the span at 80 MHz, 0.003 %, is the E residual carried into L by C_ch (the plan's section 2), which grows with the code because C_ch loads E twice. The 13-fold span of the previous release came from the trim bench's missing kit settings (design review D1) and from reading code 0 before the summing nodes had settled.
 
-The drift with the code held follows from the same term. span_pct rises by 30 % from 27 °C to 125 °C at typical (G falls from 241 to 210), and the trimmed error, which sits near zero at 27 °C, is estimated to move by less than half the span, under 0.003 %. The held errors of the trim rows (section 2.4) are larger, 0.017 % at typical and 0.022 % at fast, both at 125 °C, because the E residual grows at hot (0.087 % at typical, 125 °C, on the extracted core), and it reaches the output through C_ch as above.
+The drift with the code held follows from the same term. span_pct rises by 30 % from 27 °C to 125 °C at typical (G falls from 241 to 210), and the trimmed error, which sits near zero at 27 °C, is estimated to move by less than half the span, under 0.003 %. The held errors of the trim rows (section 2.4) are larger at 125 °C, because the E residual grows at hot and part of it reaches the output through C_ch as above. Section 2.6 measures that part.
 
 The code scans at 1.62, 1.8 and 1.98 V at typical (`make scans`) are in section 2.5.
 
@@ -40,31 +40,72 @@ The code scans at 1.62, 1.8 and 1.98 V at typical (`make scans`) are in section 
 
 The trim bench's scans on the schematic after the kit-settings fix, with C_0 = 0.12 pF and C_u = 0.12 pF, put the balance (zero error) at 0.18 pF at the slow corner's trim point, 0.57 pF at fast and 0.64 pF at typical. The range therefore starts at zero, and C_u = 0.15 pF leaves one code at the top. A span of 0.005 % cannot reach capacitor mismatch. C_s against C_f gives 0.011 % of differential gain error at one sigma, and covering three sigma each way would take about 20 times the present C_ch, which E cannot settle. That mismatch stays in the error budget, and the trim covers the process spread of the balance, which is what C_ch sets.
 
-On the extracted core the code-0 error moved from −0.0027 % to −0.0093 % at typical, and the balance to 1.23 pF at typical and 1.46 pF at fast, both above code 7 (1.1 pF). Runs at typical with one cell extracted at a time (trim bench sequence, Python sessions) place the shift in C_LS. The extracted OTA alone gives −0.0050 % at code 0, the C_ch array alone −0.0044 %, and C_LS alone −0.0085 %, against −0.0043 % on the schematic. Within C_LS, removing its cross-couplings (9.7 fF from each top plate to the other output, 10 fF between the outputs and 35 fF between the top plates), its gate-line couplings or its capacitance to the supplies and vcm each left code 0 within 0.0002 % of −0.0085 %. Removing every extracted capacitance but the MIM units gave −0.0042 %, and removing only the six that lie in parallel with C_LS in L (75 fF from each top plate to its own output, 11 fF across each E switch and 9.5 fF across each L switch) gave −0.0043 %. The shift therefore comes from those capacitances, although a larger C_LS alone lowers λ. Why they act against the balance has not been worked out. A range that reaches 1.6 pF puts 0.9 pF at mid code, and the stage bench at code 7 (1.1 pF) on the extracted core left 0.091 % in E against 0.017 % at code 4 (0.63 pF). A run with the pair doubled in width and C_LS at 0.75 pF halved the E residual at code 4 (0.0082 %) but moved the balance only to 1.16 pF. This is the open item extracted_core of signoff/pending.
+On the first extracted core the code-0 error moved from −0.0043 % to −0.0093 % at typical, and the balance to 1.23 pF at typical and 1.46 pF at fast, both above code 7 (1.1 pF). Runs at typical with one cell extracted at a time (trim bench sequence, Python sessions) placed the shift in C_LS, and within it in the 11 fF that the extraction found from each OTA output to its own output node, across the open E switch: with only those two kept, code 0 read −0.0089 %, and with only the 75 fF from each top plate to its output, or only the 9.5 fF across each L switch, it read −0.0041 % and −0.0044 %.
+
+The output node floats in L, so its charge is held from the end of E. When L begins, the OTA output falls by the whole output step V_d, from the E value to about vcm, while the output node stays put. A capacitance C_a from the OTA output to the output node then draws C_a·V_d from the node, which the loop returns through C_LS, and the output ends C_a·V_d/(C_LS·G) short. That is a gain error of C_a/(C_LS·G), first order in 1/G, where C_ch acts only through the second-order term. With C_a = 11 fF, C_LS = 1 pF and G = 241 it is 0.0046 %, against the 0.0046 % measured. It equals four codes of the span at 80 MHz, or 0.6 pF. A capacitance across the L switch is shorted in L, and one from the top plate to the output is part of C_LS, which is why those moved nothing. The cure is to cancel C_a, not to widen the range, since a range that reaches 1.6 pF puts 0.9 pF at mid code, and the stage bench at code 7 on that core left 0.091 % in E against 0.017 % at code 4.
+
+C_LS now has the kit's smallest MIM (2 µm, 9.2 fF) from each output node to the other side's OTA output, which falls by the opposite step and returns the charge. The extraction finds 11.6 fF from each OTA output to its own output node, with the new capacitors' risers, and 0.75 fF from the other OTA output, so about 1.6 fF is left uncancelled, about a code. A layout with the level-shift bus between the two buses cut the coupling to 7.5 fF, but the capacitor then overcorrected by 2.4 fF, the slow corner's balance fell to code 0, and the trim bench's first pair at ss (section 4) read it above the range. The buses therefore stay side by side. In the whole `signoff run signoff/seclift.toml` of this release the trim bench brackets zero on the extracted core at every corner: code 0 reads −0.0054 % at typical, −0.0010 % at slow and −0.0046 % at fast, code 7 reads +0.0026 %, +0.0080 % and +0.0028 %, and the codes chosen are 5, 1 and 4 (section 2.4). The schematic of C_LS carries the neutralising capacitors but not the coupling they cancel, so the schematic's balance lies lower than the drawn core's, and only the extracted core is signed off.
 
 ### 2.4 Trim at the corners
 
-The table below lists the trim bench's figures from the whole `signoff run signoff/seclift.toml` of this release, on the schematic. Each point is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's supply and each temperature end.
+The table below lists the trim bench's figures from the whole `signoff run signoff/seclift.toml` of this release, on the extracted core. Each point is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's supply and each temperature end.
 
 | Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) | Bracket (%) |
 |---|---|---|---|---|---|---|
-| Typical | −0.00432 | +0.00213 | 5 | +0.0098 | +0.0111 | 0.0021 |
-| Slow | −0.00404 | +0.00421 | 3 | +0.0048 | −0.0077 | 0.0040 |
-| Fast | −0.00319 | +0.00255 | 4 | −0.0006 | +0.0196 | 0.0025 |
+| Typical | −0.00544 | +0.00262 | 5 | +0.0075 | +0.0121 | 0.0026 |
+| Slow | −0.00102 | +0.00800 | 1 | +0.0132 | −0.0279 | 0.0010 |
+| Fast | −0.00456 | +0.00276 | 4 | −0.0022 | +0.0181 | 0.0028 |
 
-The trim bench and the stage bench were compared at the same code, corner, supply and temperature, the stage bench run at the trim's code with `--at code=N`. At fast, where the trim chose code 4, the stage's mid code, the two read −0.00060 % and −0.00083 % at −40 °C and +0.0196 % and +0.0195 % at 125 °C. At typical, code 5, they read +0.0098 % and +0.0097 % at −40 °C and +0.0111 % and +0.0110 % at 125 °C. At slow, code 3, they read −0.0077 % and −0.0080 % at 125 °C, but +0.0048 % and +0.0124 % at −40 °C and 1.62 V, 0.0075 % apart against the 0.005 % asked. That case is a listed miss. Its cause was not run down. The stage bench fits five levels and the trim bench one ±0.4 V pair, so the two differ by the stage's slight curvature as well.
+The slow corner's balance lies near code 1, and its trim reads code 0 about 0.0014 % high because the first pair after reset has not settled at ss (section 4), so its bracket is the smallest and its held error at 125 °C the largest, −0.028 % against the 0.04 % stretch row. The six mismatch samples of the locked row hold within 0.019 % at both temperature ends (typical, −40 °C, sample 4).
+
+The trim bench and the stage bench were compared at the same code, corner, supply and temperature, with the stage bench run at each corner's chosen code (`signoff sim signoff/seclift.toml stage --corner slow --at code=1`, `--corner typical --at code=5` and `--corner fast --at code=4`). The trim bench reads one ±0.4 V pair, and the stage bench now also prints the fit over its ±0.4 V levels alone (pair_error_signed_pct), beside its five-level fit. The table below compares the trim bench's held error with that pair.
+
+| Corner | Temperature | Trim, held (%) | Stage, ±0.4 V pair (%) | Apart (%) | Stage, five levels (%) |
+|---|---|---|---|---|---|
+| Typical | −40 °C | +0.00747 | +0.00725 | 0.0002 | +0.00700 |
+| Typical | 125 °C | +0.01206 | +0.01229 | 0.0002 | +0.01314 |
+| Slow | −40 °C | +0.01318 | +0.01268 | 0.0005 | +0.01570 |
+| Slow | 125 °C | −0.02788 | −0.02800 | 0.0001 | −0.02365 |
+| Fast | −40 °C | −0.00216 | −0.00215 | 0.00001 | −0.00236 |
+| Fast | 125 °C | +0.01808 | +0.01825 | 0.0002 | +0.01820 |
+
+The two benches agree within 0.0005 % on the same pair, against the 0.005 % asked. The five-level fit differs from the pair by up to 0.004 % at slow, because the ±0.2 V levels carry a larger relative error there than the ±0.4 V ones (the stage's curvature). In the previous release the 0.0075 % between the benches at slow, −40 °C was this difference of definition, not of the benches.
 
 ### 2.5 Code scans against the supply
 
-The scans below are the trim bench's codes 0 and 7 at typical and 27 °C with the trim point at each supply (`make scans`, schematic), beside span_pct from axbeta at the same point.
+The scans below are the trim bench's codes 0 and 7 at typical and 27 °C with the trim point at each supply (`make scans`, extracted core, run as its three trims and one axbeta run in parallel), beside span_pct from axbeta at the same point.
 
 | Supply | Code 0 (%) | Code 7 (%) | Span (%) | span_pct (%) | Ratio |
 |---|---|---|---|---|---|
-| 1.62 V | −0.00546 | +0.00430 | 0.0098 | 0.0056 | 1.74 |
-| 1.80 V | −0.00432 | +0.00213 | 0.0065 | 0.0047 | 1.37 |
-| 1.98 V | −0.00439 | +0.00102 | 0.0054 | 0.0042 | 1.30 |
+| 1.62 V | −0.00475 | +0.00626 | 0.0110 | 0.0056 | 1.96 |
+| 1.80 V | −0.00544 | +0.00262 | 0.0081 | 0.0048 | 1.69 |
+| 1.98 V | −0.00422 | +0.00322 | 0.0074 | 0.0042 | 1.77 |
 
-The first-order term predicts each span within a factor of two and the rise toward low supply, where G falls from 263 to 224. The excess is the E residual carried by C_ch (section 2.2), which grows as the OTA slows at low supply.
+The first-order term predicts each span within a factor of two and the rise toward low supply, where G falls from 258 to 220. The excess is the E residual carried by C_ch (section 2.2), which grows as the OTA slows at low supply and grows with the code.
+
+### 2.6 E residual and its share at the output
+
+The E residual, what E leaves unsettled at its end, is 0.02 % or less at typical and 27 °C but not at 125 °C. The table below is from the stage bench on the extracted core: at mid code (code 4) from the whole `signoff run signoff/seclift.toml` of this release, and at the code the trim chose from the runs of section 2.4.
+
+| Corner | Code | −40 °C (%) | 27 °C (%) | 125 °C (%) |
+|---|---|---|---|---|
+| Typical | 4 | 0.0033 | 0.0162 | 0.089 |
+| Typical | 5 (trimmed) | 0.0076 | 0.0339 | 0.158 |
+| Slow | 4 | 0.038 | | 0.273 |
+| Slow | 1 (trimmed) | 0.0039 | | 0.049 |
+| Fast | 4 (trimmed) | 0.0008 | | 0.032 |
+
+The residual grows with the code, because C_ch loads E twice, and at 125 °C, because the OTA's GBW in the amplify configuration falls from 118 to 95 MHz at typical, and to 84 MHz at slow, at the same current (section 2.1). Its share at the output was measured at slow and 125 °C on the extracted core. The trim bench's sequence was run in a Python session on the netlist and header of the whole run, once at 80 MHz and once with every slot doubled (40 MHz), which leaves 0.0002 % in E. At this release's code 1 the held error moved from −0.0298 % at 40 MHz to −0.0279 % at 80 MHz, so 0.0019 % of the 0.049 % residual, about 0.04 of it, reaches the output. On the core before the bus order and reset changes of sections 2.3 and 10, at code 2, the same runs gave −0.0219 % and −0.0114 %: 0.0105 % of a 0.097 % residual, about 0.11. The runs at typical and 27 °C of section 2.2 give the same order (0.0015 % at code 0 and −0.0016 % at code 7, of opposite signs, since the part carried by C_ch changes sign across the range). The plan's estimate C_ch(A_x − g_m1/g_mc)β/C_LS gives about 1 for this case, ten times the measurement, so it is no bound. The held error after trim on the extracted core, which contains this share, is within 0.028 % at every corner and temperature (section 2.4), inside both the 0.08 % row and the 0.04 % stretch row. This is the second alternative of design review D4.
+
+The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Three attempts at it were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
+
+| Attempt | E residual (%) | Cost |
+|---|---|---|
+| Tail raised from 0.44 to 0.50 mA | 0.0285 | 0.11 mW at typical, which leaves 0.02 mW under the power limit |
+| C_LS lowered to 0.75 pF (three units) | 0.0452 | a smaller C_LS slows L (spice/seclift_cls.spice) |
+| Pair doubled in width and C_LS at 0.75 pF (previous release, typical, 27 °C, code 4, extracted) | halved (0.0082 against 0.017) | a larger C_IN lowers β, and the range moved |
+
+None reaches 0.02 % at mid code, where the extracted core leaves 0.27 % at slow, 125 °C. By the attempts, that needs well over the 14 % of extra tail current that the power margin cannot give. A tail current that rises with temperature would give it without more power at 27 °C, where the power row is judged, but the bias block takes a fixed bench current, and that change is not made here.
 
 ## 3 Switch on-resistance
 
@@ -100,21 +141,24 @@ The stage and trim benches print every 0.2 ns instead of every 0.05 ns, which li
 | 0.05 ns, short reset, 1 warm-up | +0.0379 % | +0.0099, +0.0065, +0.0061, +0.0061, +0.0061 % |
 | 0.2 ns, long reset, 1 warm-up | +0.0062 % | +0.0061, +0.0061, +0.0061 % |
 
-The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
+The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. That holds at typical; at the slow corner's trim point the first pair lies 0.0014 % from the settled value, because the summing nodes' common mode settles over about five conversions (section 10, item 32). Two more warm-up conversions would bring it to about 0.0004 % (same runs) but add half again to the simulated conversions of each trim run, so the bench keeps one, and that offset stays part of the trim's error at ss. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
+
+The stage, trim, startup and loop benches solve with KLU instead of ngspice's default sparse solver, because the extracted core has a matrix many times larger than the schematic's. A 330 ns stage run at typical took 87 s against 113 s, and the whole stage run at typical gave the same figures within 0.000002 % of gain error and 0.00001 % of E residual (gain error +0.000470 % against +0.000471 %, E residual 0.01808 % against 0.01809 %). The noise bench keeps the default solver, which KLU breaks for .noise. The startup bench prints every 0.2 ns instead of 0.1 ns, which gave 28.525 mV against 28.526 mV (slow, −40 °C, before the reset change of section 10, item 31) in 319 s against 370 s. The loop bench finds the cmc level in four sweeps of 21 points (50, 5, 0.5 and 0.05 mV) instead of one coarse sweep of 101 points and one fine one of 61, since each operating point of the extracted core costs about a second. It gave the same margins within 0.02° at typical. Its check that the output common mode sits within 10 mV of vcm found 12 mV at typical, 125 °C after a last step of 0.5 mV, the old fine step, so the fourth sweep was added.
 
 ## 5 CPU time
 
-The table below lists the runs of the whole `signoff run signoff/seclift.toml` of this release on 8 cores, with the trim scans of section 2.5 sharing the cores for part of it. Each time runs from a run's deck to its last file, one thread a run.
+The table below lists the runs of the whole `signoff run signoff/seclift.toml` of this release on 8 cores, on the extracted core, with nothing else running. Each time runs from a run's deck to its last file, one thread a run.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 3.0 min | 54 min |
-| stage | 7 | 2.5 min | 17 min |
-| startup | 6 | 2.5 min | 15 min |
-| loop | 6 | 1.4 min | 8.5 min |
-| clkgen, axbeta, noise and switch_ron | 11 | 0.2 min | 2.3 min |
+| trim | 18 | 6.3 min | 114 min |
+| stage | 7 | 4.6 min | 32 min |
+| loop | 6 | 3.8 min | 23 min |
+| startup | 6 | 3.3 min | 20 min |
+| axbeta | 6 | 1.5 min | 9 min |
+| noise, clkgen and switch_ron | 5 | 0.8 min | 3.9 min |
 
-The spec check took 12.9 minutes of wall time and about 97 CPU minutes, against 30.5 minutes and 238 CPU minutes in the previous release. The trim run fell from 9.1 to 3.0 minutes (one warm-up conversion after a long reset, two codes instead of four, one held pair, a 0.2 ns print step). The stage run fell from 5.5 to 2.5 minutes by the same reset and step. The drawn cells' configurations add about 2 minutes (the OTA's bench on 492 extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone with an empty HOME, took 15.6 minutes of wall time on 8 cores, with the mismatch sweep and the crossings of sections 8 and 9 sharing the cores for most of it, and 15.7 minutes on the next commit with the runs of section 2.3 sharing them.
+The spec check took 26.0 minutes of wall time and 201 CPU minutes, against 12.9 minutes and 97 CPU minutes on the schematic of the previous release, and 36.7 minutes and 279 CPU minutes on the extracted core before the changes of section 4 (KLU, the loop bench's search, the startup step). The extracted OTA alone is 492 devices. The drawn cells' own configurations add about 2.5 minutes (the OTA's bench on its extracted fingers) and seconds for the C_ch array and C_LS. The previous release's clean-clone CI runs took 2.8 minutes beside the spec check for the install, the build, the tests and those configurations, so the whole CI run is estimated at about 29 minutes on 8 cores, under the 35 asked. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
 
 ## 6 Drawn core
 
@@ -124,27 +168,26 @@ The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_l
 |---|---|---|---|---|
 | seclift_ota | 3493 | pair as a cross-quad of 15-finger halves with end dummies, sinks swapped row by row, both halves mirrored, xp and xn trunks of equal length (91 fF each) | 13 devices, 13 ports | ota_gain 54.53 / 54.62 / 53.89 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF in a 10 × 6 array with a dummy ring, every net point-symmetric, bit wiring scaled with weight | 86 devices, 12 ports | chch_steps 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
-| seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with a dummy ring, switches beside their plates | 34 devices, 13 ports | cls_match 0.032 / 0.029 / 0.043 % (at most 0.5) |
+| seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with a dummy ring, switches beside their plates, a 2 µm neutralising MIM on each side above the output short, their risers nested | 36 devices, 13 ports | cls_match 0.050 / 0.045 / 0.062 % (at most 0.5) |
 
-The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 150 fF, and the n side 0.3 % above the p side, because the xp bar crosses the bottom dummy row. C_LS extracts at 1.086 pF per side, of which 75 fF lies from the top plate to its own output in parallel with the unit capacitors. Plots: doc/layout_seclift_ota.png, doc/layout_seclift_chch.png and doc/layout_seclift_cls.png, made by `make layout-png`.
+The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 150 fF, and the n side 0.3 % above the p side, because the xp bar crosses the bottom dummy row. C_LS extracts at 1.086 pF per side at typical, of which 75 fF lies from the top plate to its own output in parallel with the unit capacitors. Each OTA output has 11.6 fF to its own output node, which the neutralising MIM cancels to within 1.6 fF (section 2.3). Plots: doc/layout_seclift_ota.png, doc/layout_seclift_chch.png and doc/layout_seclift_cls.png, made by `make layout-png`.
 
 ## 7 Power
 
-The table below gives the supply current by block at typical, 27 °C and 1.8 V, on the schematic, from axbeta (OTA and bias block, each on its own supply) and the clkgen bench (clock generator with its estimated switch load, and sequencer).
+The table below gives the supply current by block at typical, 27 °C and 1.8 V, from axbeta (`make scans`, the drawn OTA extracted and the bias block as schematic, each on its own supply) and the clkgen bench of the whole run (clock generator with its estimated switch load, and sequencer).
 
 | Block | Current | Power |
 |---|---|---|
-| OTA | 1.000 mA | 1.800 mW |
-| Bias block, with the 10 µA bench current | 0.110 mA | 0.198 mW |
+| OTA (extracted) | 1.000 mA | 1.800 mW |
+| Bias block, with the 10 µA bench current | 0.100 mA | 0.180 mW |
 | Clock generator | 0.107 mA | 0.192 mW |
-| Sequencer | 0.010 mA | 0.018 mW |
+| Sequencer | 0.010 mA | 0.017 mW |
 
-The blocks sum to 2.21 mW, while the stage bench measures 2.097 mW from every supply pin in the whole run. The clkgen bench's switch load is an estimate, not the stage's own, and axbeta holds the OTA at one static level. On the extracted core the stage drew 2.109 mW at code 4 and 2.119 mW at code 7, which leaves 0.09 mW of the 0.1 mW margin that the plan asks for.
-
+The bias block's 0.100 mA is the 10 µA reference, 10 µA each into the vbp, vcp, vcn and vbn diodes, 30 µA into the vcmi diode and 20 µA in the vcmb replica. The blocks sum to 2.19 mW, while the stage bench measures 2.092 mW from every supply pin in the whole run, on the extracted core at code 4, which leaves 0.108 mW under the 2.2 mW limit. The clkgen bench's switch load is an estimate, not the stage's own, and axbeta holds the OTA at one static level. At code 7 the stage draws 2.102 mW (extracted) and 2.085 mW (schematic), both at typical and 27 °C.
 
 ## 8 Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on this release, on the schematic.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on the previous release, on the schematic, before the stage benches took the extracted core, the neutralising capacitors, the asynchronous reset and the new bias currents. It was not run again on this release.
 
 | Crossing | Temperature | A (dB) | Balance C_ch (fF) | cmc − vcmb (mV) | PM, level shift | Start-up (mV) | R_on (Ω) |
 |---|---|---|---|---|---|---|---|
@@ -161,7 +204,7 @@ Every row of these benches is met at every crossing. The estimation and common-m
 
 ## 9 Mismatch sweep
 
-The table below is `make mismatch` on this release: the trim bench over 30 fixed-seed mismatch samples at typical, with the trim point and the point both at 27 °C and 1.8 V, on the schematic. The first line is the run without mismatch. benches/trim_table.py writes the table from the runs' logs.
+The table below is `make mismatch` on the previous release: the trim bench over 30 fixed-seed mismatch samples at typical, with the trim point and the point both at 27 °C and 1.8 V, on the schematic. It was not run again on this release, whose extracted core moved the balance (section 2.3); the locked six-sample row is the mismatch figure on the extracted core. The first line is the run without mismatch. benches/trim_table.py writes the table from the runs' logs.
 
 | Run | Code 0 (%) | Code 7 (%) | Chosen code | Bracket (%) | Held error (%) |
 |---|---|---|---|---|---|
@@ -227,8 +270,12 @@ Each failure met so far is listed with its cause and fix.
 22. The trim bench opened its own ngspice session through libngspice without the kit's ngbehavior=hsa, which signoff's .spiceinit gives every deck. Multi-finger devices were read wrongly (25 mV on a four-finger PMOS diode at ss, 125 °C), the replicas missed the OTA, and every trim figure was off, by 0.05 % at the slow corner. Every library session now starts with signoff's .spiceinit lines, and tests/test_ngspice.py compares a session with a batch run under the kit's spinit.
 23. The trim bench measured code 0 in the first pair after three warm-up conversions, while the summing nodes were still settling from the operating point, where every phase is off and they sit near ground. Code 0 read up to 0.007 % low (slow corner), and the scans looked bent. The fixture now holds reset, and so S, for 180 ns, and one warm-up conversion is enough (section 4).
 24. The chosen C_ch range first kept a fixed C_0 of 0.12 pF. With the kit's settings the slow corner's balance lay at 0.18 pF, half a code above code 0, so C_0 was removed and C_u raised to 0.15 pF.
-25. Against the drawn OTA, the vcmb replica left cmc 7.5 mV off vcmb at ss and ff, where it had sat within 0.2 mV of the schematic OTA. Magic extracts a multi-finger device as one device a finger, and the kit's models read a finger of a four-finger device differently from a lone finger. Replicas built from single-finger instances brought the offset under 0.2 mV on the extracted OTA (axbeta, slow and fast). The stage benches still simulate the schematic OTA, so the replicas stay multi-finger until the extracted core is simulated, and then must change with it.
+25. Against the drawn OTA, the vcmb replica left cmc 7.5 mV off vcmb at ss and ff, where it had sat within 0.2 mV of the schematic OTA. Magic extracts a multi-finger device as one device a finger, and the kit's models read a finger of a four-finger device differently from a lone finger. Replicas built from single-finger instances brought the offset under 0.2 mV on the extracted OTA (axbeta, slow and fast). Now that the stage benches simulate the drawn OTA, every replica finger is its own instance. With lone fingers on both sides the finger count no longer matters, so the vcmb replica was halved to 20 µA for the power margin, and cmc sits within 0.72 mV of vcmb at every corner (axbeta).
 26. Magic's device generators name a cell by a short hash of its parameters, and two different devices can get the same name (an NMOS of w 12, nf 1 and one of w 16, nf 2), in which case the second is drawn into the first. The layout script keeps a table of the cells it made and respells the width until the name is free.
 27. The axbeta bench's cmc search left its crossing in a vector of the .dc plot, which the later .op and .ac plots no longer hold, so a guard on it stopped the deck. The level is now kept in a shell variable. The search itself spans each bracket at a 25th of the step before, about 200 points instead of 1000, because the extracted OTA made the old search take 3 minutes.
 28. The C_LS configuration first held C_LS to 0.95 to 1.10 pF. The kit's MIM corners move the capacitance by +13 % and −12 %, so no size fits both ends. The row holds the two sides' match instead, 0.03 % against 0.5 %.
-29. On the extracted core the trim balance moved above code 7 (section 2.3). It is not yet mended, and the stage benches simulate the schematics until it is.
+29. On the extracted core the trim balance moved above code 7 (section 2.3). The cause was the 11 fF from each OTA output to its own output node across the open output switch: when L begins the OTA output falls by the whole output step while the output node holds its charge, so that coupling acts as a gain error of C_a/(C_LS·G), first order in 1/G. A 9.2 fF MIM from each output node to the other side's OTA output now cancels all but about 1.6 fF of it. The balance is back inside the range at every corner, and the stage benches simulate the extracted core.
+30. The startup figure on the extracted core was 28.5 mV at slow, −40 °C against 25 mV, and 36 mV on the schematic, where the single-finger replica no longer matches the multi-finger schematic OTA. The sequencer's reset was synchronous, and the clock only starts after the supply ramp, so during the ramp the phases were whatever the flip-flops powered up to. The summing nodes then followed the input plates to about vdd/2 instead of vcmi, and vcmi, which only sinks its 20 µA, took four conversions of 25 ns of S to pull 4.4 pF back down. A 30 µA vcmi diode gave 25.4 mV and a 40 µA replica 27.3 mV.
+31. The sequencer's reset is now asynchronous (rtl/seclift_seq.sv), so S and its early top-plate switch are on from the moment the supply can turn them on, and the summing nodes follow vcmi through the ramp. The startup figure at slow, −40 °C fell to 0.26 mV.
+32. With the reset change, the trim bench's code 0 at the slow corner's trim point read +0.0008 % and the bracket row failed there. Python sessions that ran six ±0.4 V pairs at code 0 at that point showed that neither reset settles by the first pair: +0.0008 % falling to −0.0009 % with the asynchronous reset, −0.0029 % rising to −0.0014 % with the synchronous one. The summing nodes' common mode takes about five conversions to settle, because vcmi, a diode at 20 µA, takes up their charge in every S. At 30 µA the first pair lies 0.0014 % from the settled value instead of 0.0018 %, and the power margin allows it. The rest was met by the bus order of section 2.3, which moved the balance about a code up. The synthesised sequencer now uses dfrtp and dfstp flip-flops, and the clock generator's gaps and leads were measured again (clkgen bench).
+33. The whole `signoff run signoff/seclift.toml` on the extracted core first took 36.7 minutes of wall time and 279 CPU minutes, against 12.9 and 97 on the schematic. The extracted OTA is 492 single-finger devices with their wiring. The loop bench spent most of its 10 minutes a run in 162 operating points of its cmc search, and the transient benches in the default solver. KLU, a search of 84 points and a 0.2 ns startup step brought the run to the times of section 5.
