@@ -158,7 +158,7 @@ The table below lists the runs of the whole `signoff run signoff/seclift.toml` o
 | axbeta | 6 | 1.5 min | 9 min |
 | noise, clkgen and switch_ron | 5 | 0.8 min | 3.9 min |
 
-The spec check took 26.0 minutes of wall time and 201 CPU minutes, against 12.9 minutes and 97 CPU minutes on the schematic of the previous release, and 36.7 minutes and 279 CPU minutes on the extracted core before the changes of section 4 (KLU, the loop bench's search, the startup step). The extracted OTA alone is 492 devices. The drawn cells' own configurations add about 2.5 minutes (the OTA's bench on its extracted fingers) and seconds for the C_ch array and C_LS. The previous release's clean-clone CI runs took 2.8 minutes beside the spec check for the install, the build, the tests and those configurations, so the whole CI run is estimated at about 29 minutes on 8 cores, under the 35 asked. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
+The spec check took 26.0 minutes of wall time and 201 CPU minutes, against 12.9 minutes and 97 CPU minutes on the schematic of the previous release, and 36.7 minutes and 279 CPU minutes on the extracted core before the changes of section 4 (KLU, the loop bench's search, the startup step). The extracted OTA alone is 492 devices. The drawn cells' own configurations add about 2.5 minutes (the OTA's bench on its extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone of the commit that brought the extracted core with an empty HOME, took 22.8 minutes of wall time on 8 cores with nothing else running, under the 35 asked, and gave the same figures as the run above. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
 
 ## 6 Drawn core
 
