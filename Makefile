@@ -8,7 +8,11 @@ CONFIG  := signoff/seclift.toml
 CORNER  ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build seq layout layout-png test signoff bench crossings mismatch scans clean
+# A recipe that pipes into tee still fails with the command before it
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all build seq layout layout-png test signoff bench crossings mismatch scans linearity clean
 
 all: build
 
@@ -97,6 +101,16 @@ mismatch: build
 	$(SIGNOFF) sim $(CONFIG) trim --corner typical --samples 30 --at temp=27 \
 	    --out build/mismatch/run | tee build/mismatch/trim.log
 	$(PYTHON) benches/trim_table.py build/mismatch/run > build/mismatch/table.md
+
+# The model alone at every corner and temperature end, fed by its block runs
+# without the transistor trim, and a long spectrum of its pipeline at typical
+linearity: build
+	mkdir -p build/linearity
+	SECLIFT_MODEL_BLOCKS_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast \
+	    --samples 0 --at temp=-40,27,125 --out build/linearity/run | tee build/linearity/model.log
+	$(PYTHON) benches/model_table.py build/linearity/run > build/linearity/table.md
+	$(PYTHON) model/pipeline.py build/linearity/run/spec/model/typical_temp_27* \
+	    --points 65536 --cycles 2053 --out build/linearity/spectrum | tee build/linearity/spectrum.log
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ axbeta -- OTA gain, folding-node gain and charge-balance figures
 * axbeta.sp -- OTA gain, folding-node gain and charge-balance figures
 *==============================================================================
 
+.include benches/solver.inc
+
 .param cs=1p cf=1p cl=1p cls=1p cch=0.64p cu=0.15p
 
 *------------------------------------------------------------------------------
@@ -56,14 +58,14 @@ set num_threads=1
 save outp outn xp xn cmc vcmb vcmi vcm inp inn i(vdd) i(vddb) i(vip)
 
 * output common mode at vcm
-* Each .dc sweep of cmc spans the bracket that the one before found, at a
-* 25th of its step, so the extracted OTA needs about 200 points. The
-* crossing is found by a scan, not meas, because a failed meas keeps its
-* previous value.
+* Each .dc sweep of cmc spans two steps of the one before around its
+* crossing at a tenth of its step, 50, 5, 0.5 and 0.05 mV, 84 points in
+* all. The crossing is found by a scan, not meas, because a failed meas
+* keeps its previous value.
 let lo = 0.2
-let step = 20m
-let points = 50
-dowhile step > 1u
+let step = 50m
+let points = 20
+dowhile step > 40u
   let hi = lo + points*step
   dc vcmc $&lo $&hi $&step
   let cmerr = (v(outp) + v(outn))/2 - v(vcm)
@@ -78,7 +80,7 @@ dowhile step > 1u
     let k = k + 1
   end
   let lo = base - step/2
-  let step = step/25
+  let step = step/10
 end
 alter vcmc dc = $&found
 set cmc_level = "$&found"
@@ -93,7 +95,9 @@ echo "i_bias_ma = $&i_bias_ma"
 echo "cm_offset_mv = $&cm_offset_mv"
 print v(outp) v(outn) v(xp) v(xn) v(cmc) v(vcmb) v(vcmi)
 
-* gains at 10 Hz, input capacitance at 1 MHz, unity-gain frequency
+* gains at 10 Hz, input capacitance at 1 MHz, unity-gain frequency. At
+* 10 MHz the load carries the output current, and the folding nodes follow
+* the input as g_m1/g_mc rather than A_x.
 ac dec 50 1 10g
 let adiff = mag(v(outp) - v(outn))
 let xdiff = real(v(xp) - v(xn))
@@ -101,6 +105,7 @@ let iin   = imag(i(vip))
 let freq  = real(frequency)
 let a     = adiff[50]
 let a_x   = xdiff[50]
+let a_x_fast = mag(v(xp)[350] - v(xn)[350])
 let c_in  = abs(iin[300])/(2*pi*freq[300]*0.5)
 let fu = 0
 let k = 0
@@ -123,6 +128,13 @@ let gbw_mhz = fu/1e6
 * gain error by that over G^2 (the letter's eq. 4 and 6)
 let span_pct = 100*7*cu_c*(a_x*beta - 1)/(cls_c*g*g)
 let c_in_ff = c_in*1e15
+
+* The model's static step at the ends of the code range, (1 + lambda)/G^2
+* short of 2, with C_ch = code C_u
+let lambda0 = ((cs_c + c_in)*beta + cl_c)/cls_c
+let lambda7 = lambda0 - 7*cu_c*(a_x*beta - 1)/cls_c
+let model_first_code0_pct = -100*(1 + lambda0)/(g*g)
+let model_first_code7_pct = -100*(1 + lambda7)/(g*g)
 echo "a = $&a"
 echo "a_db = $&a_db"
 echo "a_x = $&a_x"
@@ -136,6 +148,10 @@ end
 echo "gbw_mhz = $&gbw_mhz"
 echo "c_in_ff = $&c_in_ff"
 echo "span_pct = $&span_pct"
+echo "a_x_fast = $&a_x_fast"
+echo "model_first_code0_pct = $&model_first_code0_pct"
+echo "model_first_code7_pct = $&model_first_code7_pct"
+echo "cmc_level_v = $cmc_level"
 .endc
 
 .end

@@ -6,10 +6,7 @@ Seclift loop: differential and common-mode loop gain in E and L at codes 0 and 7
 .include spice/seclift_stage.spice
 .include benches/held_fixture.inc
 
-* KLU solves the drawn core's matrices about a quarter faster than the
-* default solver, with the same gain error to 0.000002 % (stage bench,
-* typical); it is not used for .noise, which it breaks.
-.option klu
+.include benches/solver.inc
 
 .control
 set num_threads=1

@@ -42,10 +42,7 @@ vinns  vinns 0     pwl(0.0000n {vdd/2+0.000000}
 rinp   vinps vinp  50
 rinn   vinns vinn  50
 
-* KLU solves the drawn core's matrices about a quarter faster than the
-* default solver, with the same gain error to 0.000002 % (stage bench,
-* typical); it is not used for .noise, which it breaks.
-.option klu
+.include benches/solver.inc
 
 .control
 set num_threads=1

@@ -39,10 +39,7 @@ vinps  vinps 0     pwl(0 0 1u {vdd/2})
 rinp   vinps vinp  50
 rinn   vinps vinn  50
 
-* KLU solves the drawn core's matrices about a quarter faster than the
-* default solver, with the same gain error to 0.000002 % (stage bench,
-* typical); it is not used for .noise, which it breaks.
-.option klu
+.include benches/solver.inc
 
 * A 0.2 ns print step gives the same figure as 0.1 ns within 0.001 mV
 * (slow, -40 C), in 14 % less time.

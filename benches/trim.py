@@ -74,8 +74,7 @@ vinns  vinns 0     pwl({levels_n})
 rinp   vinps vinp  50
 rinn   vinns vinn  50
 
-* KLU, as in the stage bench: the same gain error, a quarter faster
-.option klu
+.include {root}/benches/solver.inc
 .end
 """
     path = os.path.join(folder, "trim.sp")

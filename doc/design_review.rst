@@ -181,6 +181,39 @@ logic.
      - stage at code 7 (signoff sim signoff/seclift.toml stage --corner
        typical --at temp=27 --at code=7, with and without --schematic),
        design notes, section 2.3.
+   * - E2
+     - At G ≈ 241 the first-order error at the trimmed code is under
+       0.005 %, so a model with no trim mechanism passes agree_pp, and a
+       single-pole GBW from .ac misses the folding-node pole.
+     - The model row cannot tell a good model from a bad one
+     - The model takes the slew rate and τ at codes 0 and 7 from a
+       transistor transient of the OTA with its own E load (C_ch, C_LS and
+       the next stage as drawn), prints the E residual of that transient
+       beside its own, and carries the letter's first-order C_ch term.
+       Project rows hold the model to the transistors at codes 0 and 7 as
+       well as at the trimmed code.
+     - model bench (agree_pp, agree_code0_pp and agree_code7_pp rows),
+       benches/ota_settle.sp, design notes, section 11.
+   * - E3
+     - agree_pp subtracts two trimmed figures that a slip in a model input
+       moves together, so it cannot catch a circuit fault that moves the
+       model.
+     - Blocks the planted model fault
+     - The model fault (a slipped decimal point in the bias block's vcn
+       triode device) is caught by c_ch_positive at every corner. The same
+       axbeta run prints A, A_x, a_x_fast and the model's first-order
+       errors at codes 0 and 7 (model_first_code0_pct and
+       model_first_code7_pct), which move with it.
+     - [[fault]] tests/faults/bias_vcn_triode.patch.
+   * - E4
+     - The model bench repeats a transistor trim, and the model, the flow
+       and the drawn cells' configurations add CPU time to CI.
+     - Misses the CI aim
+     - The model bench runs at typical only and reuses the trim bench's
+       sequence. The model fault aims at the short axbeta bench, and the
+       logic fault at the Icarus bench. The CPU table of the design notes
+       is redone from the whole run of this release.
+     - design notes, section 5. CI time of the clean-clone run.
    * - E5
      - A binary array with one bit-0 unit per side cannot be common centroid.
      - A stated requirement unchecked

@@ -33,7 +33,7 @@ def main(path, output):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(loc="upper right", fontsize=8, ncol=3)
-    figure.suptitle("Seclift stage, schematic, typical corner, code 4", fontsize=10)
+    figure.suptitle("Seclift stage, extracted core, typical corner, code 4", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -13,12 +13,12 @@ STEP = 0.01e-9
 LEVELS = [0.0, 0.0, 0.0, 0.4, -0.4, 0.2, -0.2]
 
 
-def synthetic(gain=2.0, tau=2e-9, supply_ma=1.0):
+def synthetic(gain=2.0, tau=2e-9, supply_ma=1.0, levels=LEVELS):
     """Phases and outputs of an ideal stage: S 0-25 ns, E 25-62.5, L 62.5-100."""
-    time = np.arange(0.0, len(LEVELS) * PERIOD + 2e-9, STEP)
+    time = np.arange(0.0, len(levels) * PERIOD + 2e-9, STEP)
     phase = np.mod(time, PERIOD)
-    index = np.minimum((time // PERIOD).astype(int), len(LEVELS) - 1)
-    vin = np.array(LEVELS)[index]
+    index = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+    vin = np.array(levels)[index]
     high = 1.8
     pse = np.where(phase < 24.5e-9, high, 0.0)
     pe = np.where((phase > 25.5e-9) & (phase < 62e-9), high, 0.0)
@@ -74,14 +74,9 @@ def test_pair_error_of_a_curved_stage():
 
 
 def test_pair_needs_both_signs():
-    global LEVELS
-    saved = LEVELS
-    LEVELS = [0.0, 0.0, 0.0, 0.4, 0.4, 0.2, -0.2]
-    try:
-        with pytest.raises(MeasurementError):
-            conversion.figures(synthetic(), skip=2)
-    finally:
-        LEVELS = saved
+    one_sided = [0.0, 0.0, 0.0, 0.4, 0.4, 0.2, -0.2]
+    with pytest.raises(MeasurementError):
+        conversion.figures(synthetic(levels=one_sided), skip=2)
 
 
 def test_e_residual_of_slow_settling():

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+#==============================================================================
+# model_table.py -- table of model runs from a signoff sim folder
+#==============================================================================
+
+import glob
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from seclift.gain import MeasurementError    # noqa: E402
+from seclift.logs import figures              # noqa: E402
+
+CODES = range(8)
+REQUIRED = [f"model_code{code}_pct" for code in CODES] + [
+    "tau_code0_ns", "tau_code7_ns", "e_residual_ota_code7_pct", "e_residual_model_code7_pct"]
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: model_table.py SIM_FOLDER", file=sys.stderr)
+        return 2
+    folders = sorted(glob.glob(os.path.join(sys.argv[1], "spec", "model", "*")))
+    if not folders:
+        print(f"no model runs under {sys.argv[1]}", file=sys.stderr)
+        return 1
+
+    codes = " | ".join(f"Code {code} (%)" for code in CODES)
+    print(f"| Run | {codes} | tau 0/7 (ns) | E left at code 7, OTA/model (%) |")
+    print("|---|" + "---|" * (len(CODES) + 2))
+    failed = 0
+    for folder in folders:
+        name = os.path.basename(folder)
+        try:
+            with open(os.path.join(folder, "command.log"), encoding="utf-8") as handle:
+                found = figures(handle.read(), REQUIRED)
+        except (OSError, MeasurementError) as error:
+            print(f"| {name} | failed: {error} |" + " |" * (len(CODES) + 1))
+            failed += 1
+            continue
+        errors = " | ".join(f"{found[f'model_code{code}_pct']:+.4f}" for code in CODES)
+        print(f"| {name} | {errors} | {found['tau_code0_ns']:.2f}/{found['tau_code7_ns']:.2f} "
+              f"| {found['e_residual_ota_code7_pct']:.4f}/{found['e_residual_model_code7_pct']:.4f} |")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,7 @@ A conversion takes eight 12.5 ns slots: S (sample, slots 0 and 1), E (estimate, 
 
 ## 2 Results
 
-The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the extracted OTA, C_ch array and C_LS, with the other blocks as schematics; signoff's own table calls these "on the schematic" because not every cell is drawn. Rows not met stand in signoff/pending with their best figure.
+The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the extracted OTA, C_ch array and C_LS, with the other blocks as schematics; signoff's own table calls these "on the schematic" because not every cell is drawn. The model figures come from the real-number model fed by block runs on the same netlists, and the logic figures from the sequencer's RTL, its synthesised netlist and its routed block. Rows not met stand in signoff/pending with their best figure. doc/datasheet.md gives every figure with its run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,16 +40,22 @@ The table below lists the figures of `signoff run signoff/seclift.toml` on this 
 | Start-up, output common mode | ≤ 25 mV | 1.18 mV | typical, −40 °C | met |
 | Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | met |
 | Input-referred noise (estimate from .noise) | ≤ 150 µV | 113 µV | typical | met |
+| Model against transistors, trimmed code (model) | ≤ 0.02 pp | 0.0010 pp | typical | met |
+| Model against transistors, codes 0 and 7 (model) | ≤ 0.02 pp | 0.0035 pp | typical, code 7 | met |
+| SNDR of the model's 12-bit pipeline (stretch, model) | ≥ 68 dB | 73.6 dB | typical | met |
+| Sequencer bench, failed checks | 0 | 0 | RTL and netlist | met |
+| Reset test, unknown outputs | 0 | 0 | RTL and netlist | met |
+| Sequencer flow, violations | 0 | 0 | sky130hd | met |
+| Sequencer flow, setup and hold slack with 5 % derate | ≥ 0 ns | 7.58 ns, 0.188 ns | slow view, fast view | met |
 | E residual, typical | ≤ 0.02 % | 0.016 % | typical | met |
 | E residual, every corner | ≤ 0.02 % | 0.273 % | slow, 125 °C | missed |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | met |
-| Model agreement, SNDR, logic bench, reset test, flow | | | | not built |
 
-The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.43 ns at least) meet the project's own rows. The drawn cells' own rows, on their extracted netlists, are met at the three corners: OTA gain 53.9 dB at least, C_ch step error 0.003 LSB at most, and C_LS match 0.062 % at most. What E leaves unsettled at 125 °C is measured at the output in doc/design_notes.md, section 2.6.
+The clock generator's non-overlap gaps (0.74 to 1.47 ns) and early-phase leads (0.43 ns at least) meet the project's own rows. The drawn cells' own rows, on their extracted netlists, are met at the three corners: OTA gain 53.9 dB at least, C_ch step error 0.003 LSB at most, and C_LS match 0.062 % at most. What E leaves unsettled at 125 °C is measured at the output in doc/design_notes.md, section 2.6. The four planted faults in tests/faults/ (a standard-threshold switch, a via missing from the C_LS layout, a slipped width in the bias block, and an overlapping E request in the sequencer) are each caught by their rows.
 
-The plot below shows the stage bench at typical, code 4, on the schematic of an earlier release: the differential output against twice the input, one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+The plot below shows the gain error against the trim code at the three corners, from the model and the transistor trim. doc/plot_model.py makes it and the datasheet's other plots.
 
-![Stage bench at typical](doc/stage_conversion.png)
+![Gain error against code](doc/gain_vs_code.png)
 
 The drawn OTA is shown below. doc/plot_layout.py makes it and the plots of the other two cells from the generated GDS.
 
@@ -73,8 +79,8 @@ The stage's pins are listed below.
 
 ## 4 Building and testing
 
-The project needs ngspice (with libngspice), Yosys, Magic, Python 3 with NumPy and pytest (and its klayout module for the layout plots), the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice, and runs layout/seclift_layout.tcl, which draws the three cells into build/layout/. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine, and runs `signoff run` on each configuration in signoff/: seclift.toml for the stage and one for each drawn cell. `make crossings`, `make mismatch` and `make scans` run the recorded sweeps outside CI.
+The project needs ngspice (with libngspice), Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Python 3 with NumPy and pytest (and its klayout module for the layout plots, and matplotlib for the datasheet plots), the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice, and runs layout/seclift_layout.tcl, which draws the three cells into build/layout/. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine, and runs `signoff run` on each configuration in signoff/: seclift.toml for the stage, its model, logic and flow, and one for each drawn cell. `make crossings`, `make mismatch`, `make scans` and `make linearity` run the recorded sweeps outside CI.
 
 ## 5 Documents
 
-The datasheet sections are in doc/: the design review table (doc/design_review.rst) and the design notes (doc/design_notes.md), which hold the block figures, the trim analysis, the switch sweep, the CPU budget, the drawn core, the power breakdown, the crossings, the mismatch sweep and every design failure met so far.
+doc/datasheet.md is the stage's datasheet: operation, pins, results over corners, temperature and mismatch, the trim procedure, power, noise, the model and its pipeline, the sequencer, the layout and what is not covered. The design review table is doc/design_review.rst, and doc/design_notes.md holds the block figures, the trim analysis, the switch sweep, the CPU budget, the drawn core, the power breakdown, the crossings, the mismatch sweep, the model, the sequencer's bench and flow, and every design failure met so far.

@@ -279,3 +279,59 @@ Each failure met so far is listed with its cause and fix.
 31. The sequencer's reset is now asynchronous (rtl/seclift_seq.sv), so S and its early top-plate switch are on from the moment the supply can turn them on, and the summing nodes follow vcmi through the ramp. The startup figure at slow, −40 °C fell to 0.26 mV.
 32. With the reset change, the trim bench's code 0 at the slow corner's trim point read +0.0008 % and the bracket row failed there. Python sessions that ran six ±0.4 V pairs at code 0 at that point showed that neither reset settles by the first pair: +0.0008 % falling to −0.0009 % with the asynchronous reset, −0.0029 % rising to −0.0014 % with the synchronous one. The summing nodes' common mode takes about five conversions to settle, because vcmi, a diode at 20 µA, takes up their charge in every S. At 30 µA the first pair lies 0.0014 % from the settled value instead of 0.0018 %, and the power margin allows it. The rest was met by the bus order of section 2.3, which moved the balance about a code up. The synthesised sequencer now uses dfrtp and dfstp flip-flops, and the clock generator's gaps and leads were measured again (clkgen bench).
 33. The whole `signoff run signoff/seclift.toml` on the extracted core first took 36.7 minutes of wall time and 279 CPU minutes, against 12.9 and 97 on the schematic. The extracted OTA is 492 single-finger devices with their wiring. The loop bench spent most of its 10 minutes a run in 162 operating points of its cmc search, and the transient benches in the default solver. KLU, a search of 84 points and a 0.2 ns startup step brought the run to the times of section 5.
+34. With the model, logic and flow benches added, the spec check of the whole run took 32.2 minutes. signoff starts runs in the order of the rows, so the model bench, the only run of its row, started after 24 minutes and ran alone for its last 6 of 8.4 minutes. Its block runs now go on as batch processes beside its trim, its trim takes the held pair in the same transient, and the axbeta search takes four sweeps of 21 points instead of five of 51 (the same figures to the printed digit, 50 s against 107 s). The model bench takes 5.0 minutes, and the drawn cells' configurations run beside the stage's in CI (section 5).
+35. The model's first E step took τ over the first decade of linear settling of the OTA's transient, from 1 % to 0.1 %. At 125 °C the transient has a slow part of about 1 % that creeps over hundreds of nanoseconds after E, the 1 % to 0.1 % decade fell in it, τ read 40 to 80 ns, and the model's gain error read −0.5 to −1 % in `make linearity`. The bench now reads the end of E as the stage bench does, from three samples 2 ns apart, and the model scales that residual to other steps and E times with the local τ.
+
+## 11 Model
+
+The model (model/seclift_stage_model.sv) computes each conversion from the charge equations, one step a line, when the sequencer's rl falls. The sequencer's own requests time it, so E lasts the re request less the S-to-E gap of the clock generator. The steps are given below, for a target output V = (1 + C_s/C_f)·v_in − (C_s/C_f)·v_sub.
+
+| Step | Equation |
+|---|---|
+| Feedback factor and loop gain | β = C_f/(C_s + C_f + C_IN), G = A·β |
+| E residual | V_left = e_E·V_b·exp((V − V_b)/(SR·τ))·exp(−(t_E − t_b)/τ), from the residual e_E that the OTA's transient leaves with a step V_b in a time t_b |
+| Code dependence of E | SR, τ and log e_E interpolated on C_ch between codes 0 and 7 |
+| L, static level shift | λ = [(C_s + C_IN)β + C_L − C_ch(A_xβ − 1)]/C_LS, error (1 + λ)/G² |
+| Output coupling | C_a/(C_LS·G), with C_a the uncancelled coupling from each OTA output to its own output node |
+| E residual through L | V_left·(1 + λ_late)/G, λ_late = λ + C_ch(A_x − A_x,fast)β/C_LS |
+
+The code's trim mechanism is the first-order C_ch term of λ (section 2.2). A larger step slews for (V − V_b)/SR longer and so leaves exp((V − V_b)/(SR·τ)) more, and a longer E leaves exp(−Δt/τ) less. The last line carries the E residual into L. At the end of E the folding node has reached only A_x,fast = g_m1/g_mc of the input, and it moves to A_x as the output current dies, so C_ch carries the difference onto the floating output node, where the L loop returns it up to 1/G.
+
+The model bench (benches/model_bench.py, bench model) takes every parameter from block runs at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted OTA, C_ch array and C_LS. The table below lists them with the figures of its run at typical (`signoff sim signoff/seclift.toml model --corner typical`, extracted core).
+
+| Parameter | Block run | Typical |
+|---|---|---|
+| A, A_x, C_IN | axbeta, the OTA in the amplify configuration | 532.7, 8.06, 212 fF |
+| A_x,fast | axbeta, folding-node gain at 10 MHz | 0.50 |
+| C_s, C_f, C_L | one 22.2 µm MIM unit at 1 MHz | 0.999 pF |
+| C_ch at each code | chch_cap | 0 to 1.107 pF, 158 fF a step |
+| C_LS | cls_cap | 1.087 pF |
+| C_a | capacitors of the C_LS netlist, less the neutralising MIM measured at 1 MHz | 1.71 fF |
+| S-to-E gap | clkgen | 0.96 ns |
+| SR, τ and e_E at codes 0 and 7 | ota_settle, E of the OTA with its C_ch, C_LS, next stage and flip switches, a ±0.4 V level, read at the end of E as the stage bench reads it | 115 and 67 V/µs, 5.9 and 4.2 ns, 0.0010 % and 0.063 % |
+
+SR is read between 10 % and 50 % of the step, and τ and e_E from three samples 2 ns apart that end 0.6 ns before the end of E, as in the stage bench. τ is therefore the local time constant at the end of E, which at code 0 is a slow tail (5.9 ns) after a faster first settling (2.5 ns from 1 % to 0.1 %). The transient holds cmc at the level that axbeta finds, without the CMFB. At 125 °C it leaves more than the stage does (0.44 % at code 0 at typical, against the stage bench's 0.089 % at code 4), and its output creeps by about 1 % over the next few hundred nanoseconds, which the stage's own E never sees. The model's figures at 125 °C in `make linearity` carry that excess, reduced through L by about (1 + λ_late)/G.
+
+The bench then runs the trim bench's procedure (benches/trim.py) at the same corner, and the model at every code over the trim bench's ±0.4 V pair (model/seclift_model_tb.sv). At typical the trim point is the corner's own point, so the bench takes one more pair at the chosen code in the same transient instead of starting a second one, and the block runs go on as batch processes beside it. That brought the bench from 8.4 to 5.0 minutes. The comparison is given below.
+
+| Code | Transistors (%) | Model (%) | Apart (pp) |
+|---|---|---|---|
+| 0 | −0.00544 | −0.00483 | 0.0006 |
+| 5 (trimmed) | −0.00069 | −0.00172 | 0.0010 |
+| 7 | +0.00261 | −0.00090 | 0.0035 |
+
+The trimmed pair read −0.00016 % when the bench still started a second transient for it, after a new reset and warm-up, so the pair that follows the code change reads 0.0005 % lower.
+
+The model's span over the seven codes is 0.0039 %, against 0.0081 % on the transistors. Section 2.2 put the rest of the transistor span in the E residual carried by C_ch, which the model's last step gives as only 0.001 % at code 7 from its own E residual. The model therefore lacks a code-dependent term of about 0.003 %, which it does not yet name. Every difference is within the 0.02 pp of the specification's agreement row and of the two project rows at codes 0 and 7.
+
+The same model is the residue amplifier of a 1.5-bit first stage in model/seclift_pipeline.sv, with two ideal comparators at ±VR/4 (VR = 0.8 V differential), reference subtraction through C_s and an ideal 11-bit backend over ±VR. A coherent sine at −0.5 dBFS of 4096 points and 127 cycles gives an SNDR of 73.62 dB at the trimmed code, the figure of an ideal 12-bit quantiser for that input (73.62 dB), because the stage's error of 0.002 % is far under an LSB. The FFT and SNDR are in seclift/spectrum.py. The stage's noise is not modelled.
+
+`make linearity` runs the model bench without the transistor trim at every corner and temperature end, and a longer spectrum of 65536 points at typical. Its results are in section 14.
+
+## 12 Sequencer bench and reset test
+
+The sequencer is checked by two testbenches in Icarus (benches/logic.py, bench logic), each run on the RTL and on the synthesised netlist with the PDK's functional cell models. The self-checking bench (rtl/seclift_seq_tb.sv) drives the sequencer at 80 MHz together with the stage model, with the model figures of tests/cases/seclift_model_params.svh. It runs 40 conversions over ten input levels within ±0.4 V differential and codes 0, 2, 4 and 7. It checks the state during reset (rs high, re and rl low), including before the first clock edge, so a synchronous reset fails, and until the first clock edge after release. After release exactly one request must be high in every slot, no two requests may be high together at any change, the phases must follow S, E, L with 2, 3 and 3 slots, and every conversion must last 8 slots. Every model output must lie within 0.64 mV (0.08 % of the 0.8 V full-scale output) of twice its level. The reset test (rtl/seclift_seq_reset_tb.sv) starts with every register unknown, holds rst_n low for four clocks with the clock running, releases it and counts the outputs that are X or Z at every clock edge over four conversions. In the run of this release the bench made 1544 checks with no failure, and the reset test found no unknown output in 384 samples.
+
+## 13 Sequencer flow
+
+flow/flow.py takes the sequencer through the stock OpenROAD flow on sky130hd, with flow/config.mk, flow/seclift_seq.sdc and a 12.5 ns clock. The flow repairs setup and hold at two views, ss at −40 °C and 1.60 V (slow) and ff at −40 °C and 1.95 V (fast), with a 0.1 ns hold margin. The fast view is the cold one because the flip-flops are quickest there. The PDK has no views at the project's own supplies. The routed block is then timed at each view in its own session (flow/timing.tcl), with the flow's extracted parasitics and a 5 % derate (0.95 early, 1.05 late) on cells and nets. Routing, antenna and KLayout DRC violations are summed. rst_n is timed as released in the clock domain, so whatever drives it must release it synchronously to clk. In `signoff sim signoff/seclift.toml flow` the block has 24 cells and 320 µm² of cell area with no violation. The worst setup slack is 7.58 ns at the slow view and the worst hold slack 0.188 ns at the fast view, against 7.69 and 0.198 ns from the flow without derate. A run takes about 75 s on two cores, and the placed and routed databases are the same from run to run.

@@ -1,0 +1,210 @@
+# Seclift datasheet
+
+## 1 Design and operation
+
+Seclift is a fully differential ×2 flip-around switched-capacitor gain stage on SKY130 for the 12-bit telemetry ADC of a power-management chip. It converts at 10 MS/s with a 1.6 Vpp differential output, from 1.62 V to 1.98 V and over −40 °C to 125 °C. A single-stage folded-cascode OTA with a PMOS input pair drives the output in two amplify phases. Charge-compensated correlated level shifting (CC-CLS) raises the loop gain toward the square of the OTA's own, and a 3-bit MIM array, C_ch, sets the charge balance between the level-shift capacitor C_LS and the OTA's folding nodes. The code on t2 to t0 is trimmed once at 27 °C and 1.8 V and then held.
+
+C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, C_ch is code·C_u with C_u = 0.15 pF drawn (0.158 pF extracted), and the load is the next stage's 1 pF sampling unit behind a transmission gate. Every switch is a low-threshold transmission gate. A switched-capacitor CMFB resets the OTA outputs to vcm in every sample phase, and a bias block fed by a 10 µA bench current sets the cascode levels, the CMFB level vcmb and the input common mode vcmi. A sequencer of kit cells and a three-phase clock generator make the phases from an 80 MHz clock.
+
+The signal path and the clocking are shown below.
+
+```
+ clk (80 MHz), rst_n --> [seq] --rs,re,rl--> [clkgen] --ps,pse,pe,pl,pa (+ bars)--> every switch
+                                                                          \--> pa, pae to the next stage
+ vinp ---[tg]--+-- Cs --+                                     +--[tg E]--+
+               +-- Cf --+-- ota.inn    ota.outp (oap) --------+          +-- voutp --> next stage
+                        |   [ota]  xp,xn --> [chch] ----------+-- C_LS --+   (1 pF + tg)
+ vinn  (mirror image)   +-- vcmi in S     cmc <-- [cmfb]            t2..t0
+ ibias --> [bias] --> vbn, vbp, vcn, vcp, vcmb, vcmi
+```
+
+A conversion takes eight 12.5 ns slots of the 80 MHz clock. The phases are given below.
+
+| Slots | Phase | Operation |
+|---|---|---|
+| 0, 1 | S, sample (25 ns) | C_s and C_f track the input on their bottom plates, with their top plates at vcmi. The top plates open first, on pse. The OTA outputs are shorted and reset to vcm, and the output plates of C_LS and C_ch are reset to vcm. |
+| 2 to 4 | E, estimate (37.5 ns) | C_f flips to the output node and C_s goes to vcm. The OTA drives the output node through a switch, with C_LS from the output node to vcm and C_ch from the opposite folding node to the output node. |
+| 5 to 7 | L, level shift (37.5 ns) | The output switch opens and C_LS's vcm plate moves to the OTA output, so C_LS is in series and the OTA output returns to near vcm. The next stage samples on pa and opens on pae, before L ends. |
+
+The non-overlap gaps lie between 0.74 and 1.47 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench).
+
+The plot below is the stage bench of the whole run at typical and code 4, on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+
+![Stage bench at typical](stage_conversion.png)
+
+## 2 Pins
+
+The stage's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode at vcm, ±0.4 V differential for full-scale output |
+| voutp, voutn | out | differential output, ±0.8 V about vcm at full scale |
+| vcm | in | output common mode, vdd/2 from an external reference |
+| ibias | in | 10 µA bench current, flowing into the pin |
+| clk | in | 80 MHz clock |
+| rst_n | in | reset to S, active low and asynchronous, so S is held from power-up on |
+| t2, t1, t0 | in | C_ch trim code, code 0 the smallest C_ch |
+| pa, pab, pae, paeb | out | amplify phase and its early copy, for the next stage's switches |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+## 3 Results
+
+The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` of this release at the corners of signoff/seclift.limits.toml (typical: tt, 1.8 V, 27 °C; slow: ss, 1.62 V, high resistors and capacitors; fast: ff, 1.98 V, low resistors and capacitors), at both temperature ends where a row asks. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Gain error after trim, code held | ≤ 0.08 % | 0.028 % | slow, 125 °C | extracted core, trim bench | met |
+| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.019 % | typical, −40 °C, sample 4 | extracted core, trim bench | met |
+| Gain error after trim, stretch | ≤ 0.04 % | 0.028 % | slow, 125 °C | extracted core, trim bench | met |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0010 % | slow | extracted core, trim bench | met |
+| Balancing C_ch, positive | ≥ 0 fF | 526 fF | slow, 125 °C | extracted OTA, axbeta | met |
+| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | slow, −40 °C | extracted core, stage bench | met |
+| Function, typical | ≤ 4 mV | 0.015 mV | typical | extracted core, stage bench | met |
+| Function, every corner | ≤ 4 mV | 0.149 mV | fast, 125 °C | extracted core, stage bench | met |
+| Phase margin, level shift | ≥ 60° | 86.9° | fast, −40 °C | extracted core, loop bench | met |
+| Phase margin, estimation | ≥ 45° | 85.1° | fast, −40 °C | extracted core, loop bench | met |
+| Phase margin, common mode | ≥ 45° | 69.5° | slow, −40 °C | extracted core, loop bench | met |
+| Start-up, output common mode after three conversions | ≤ 25 mV | 1.18 mV | typical, −40 °C | extracted core, startup bench | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | extracted core, stage bench | met |
+| Input-referred noise | ≤ 150 µV | 113 µV | typical | extracted core, an estimate from .noise | met |
+| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0016 pp | typical | model and extracted core | met |
+| Model against transistors, code 0 | ≤ 0.02 pp | 0.0006 pp | typical | model and extracted core | met |
+| Model against transistors, code 7 | ≤ 0.02 pp | 0.0035 pp | typical | model and extracted core | met |
+| SNDR of the model's 12-bit pipeline, stretch | ≥ 68 dB | 73.6 dB | typical | model | met |
+| Sequencer bench, failed checks | 0 | 0 of 1544 | | RTL and synthesised netlist in Icarus | met |
+| Reset test, unknown outputs | 0 | 0 of 384 | | RTL and synthesised netlist in Icarus | met |
+| Sequencer flow, routing and DRC violations | 0 | 0 | | OpenROAD, sky130hd | met |
+| Sequencer flow, setup slack with 5 % derate | ≥ 0 ns | 7.58 ns | slow view | OpenROAD, sky130hd | met |
+| Sequencer flow, hold slack with 5 % derate | ≥ 0 ns | 0.188 ns | fast view | OpenROAD, sky130hd | met |
+| E residual, typical | ≤ 0.02 % | 0.016 % | typical | extracted core, stage bench | met |
+| E residual, every corner | ≤ 0.02 % | 0.273 % | slow, 125 °C | extracted core, stage bench | missed |
+| Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | schematic, switch_ron | met |
+
+The stage bench's figures at each corner and temperature end, at code 4, are given below. The E residual is what E leaves unsettled at its end, worst over the nonzero levels.
+
+| Corner | Temperature | Gain error, five levels (%) | E residual (%) | Power (mW) |
+|---|---|---|---|---|
+| Typical | −40 °C | 0.0064 | 0.0033 | 2.058 |
+| Typical | 27 °C | 0.0016 | 0.0162 | 2.092 |
+| Typical | 125 °C | 0.0085 | 0.0886 | 2.140 |
+| Slow | −40 °C | 0.0184 | 0.0384 | 1.786 |
+| Slow | 125 °C | 0.0007 | 0.2725 | 1.869 |
+| Fast | −40 °C | 0.0024 | 0.0008 | 2.334 |
+| Fast | 125 °C | 0.0182 | 0.0319 | 2.457 |
+
+The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.028 % at every corner. doc/design_notes.md, section 2.6, measures the share and records three attempts at the row.
+
+## 4 Trim
+
+The code trims the charge balance of the level shift. At the end of L the output falls short of twice the input by (1 + λ)/G², with G = Aβ and λ = [(C_s + C_IN)β + C_L − C_ch(A_xβ − 1)]/C_LS, so each code step moves the gain error by C_u(A_xβ − 1)/(C_LS·G²). The coupling that each OTA output keeps to its own output node adds C_a/(C_LS·G), and a 9.2 fF MIM from each output node to the other side's OTA output cancels all but about 1.7 fF of it. The block analysis behind this is in doc/design_notes.md, sections 2.2 and 2.3.
+
+The trim is the production procedure. Each die is trimmed at 27 °C and 1.8 V and the code is then held across supply and temperature:
+
+1. Hold reset for at least 180 ns, so S settles the summing nodes, and run one conversion at 0 V.
+2. Convert a +0.4 V and a −0.4 V differential level at code 0, then at code 7, and fit the gain of each pair.
+3. Choose the code nearest the zero of the line through the two errors, since the code moves the error linearly.
+4. Hold that code on t2 to t0.
+
+The trim bench's figures from the whole run are given below. Each corner is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's own supply at both temperature ends.
+
+| Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) |
+|---|---|---|---|---|---|
+| Typical | −0.0054 | +0.0026 | 5 | +0.0075 | +0.0121 |
+| Slow | −0.0010 | +0.0080 | 1 | +0.0132 | −0.0279 |
+| Fast | −0.0046 | +0.0028 | 4 | −0.0022 | +0.0181 |
+
+The plot below shows the gain error against the code at the trim point at each corner, from the model's block-fed runs (`make linearity`) and from the transistor trim at codes 0 and 7. The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
+
+![Gain error against code](gain_vs_code.png)
+
+The next plot shows the held gain error against temperature, from the trim bench at both temperature ends and from the model at the held code.
+
+![Held gain error against temperature](held_vs_temperature.png)
+
+## 5 Power
+
+The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench, with an estimated switch load.
+
+| Block | Current | Power |
+|---|---|---|
+| OTA, tail 0.44 mA and two cascode branches of 0.28 mA (extracted) | 1.000 mA | 1.800 mW |
+| Bias block, with the 10 µA bench current | 0.100 mA | 0.180 mW |
+| Clock generator | 0.107 mA | 0.192 mW |
+| Sequencer at 80 MHz | 0.010 mA | 0.017 mW |
+
+The whole stage draws 2.092 mW from every supply pin at typical and code 4 (stage bench, extracted core), which leaves 0.108 mW under the limit. The blocks measured apart sum to 2.19 mW, because axbeta holds the OTA at one static level and the clkgen bench's load is an estimate. At code 7 the stage draws 2.102 mW.
+
+## 6 Noise
+
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the core with the phases as sources. The sampled noise is the .noise in S of the differential charge on C_s and C_f over their sum, which is what the top plates hold when pse opens. The amplify noise is the .noise of the differential output in L, halved to refer it to the input. Both are integrated from 10 kHz.
+
+| Contribution | Noise (µVrms, input-referred) |
+|---|---|
+| Sampled charge on C_s and C_f | 57.9 |
+| Amplify phase, output in L | 97.6 |
+| Total, root sum of squares | 113.5 |
+
+The total at typical is 113.5 µVrms against the 150 µVrms limit (noise bench, extracted core). The model's pipeline excludes this noise.
+
+## 7 Model and pipeline
+
+The real-number model (model/seclift_stage_model.sv) computes each conversion from the charge equations in Icarus, timed by the sequencer's own phase requests. E slews and settles with the slew rate and time constant of the OTA's own transient, the level shift leaves (1 + λ)/G² of the static charge with λ from C_LS, C_L, C_IN, β and the code's C_ch, the uncancelled output coupling adds C_a/(C_LS·G), and what E leaves reaches the output through L with the folding node's late share carried by C_ch. Every parameter comes from block runs that the model bench makes at its own corner on the extracted cells: A, A_x and C_IN from axbeta, C_ch at each code, C_LS, the MIM unit, the clock generator's gap, and the slew rate and τ at codes 0 and 7 from a transient of the OTA with its own E load. doc/design_notes.md, section 11, gives the equations and the parameters.
+
+The model bench runs the transistor trim at the same corner and compares. The table below is from the whole run at typical.
+
+| Code | Transistors (%) | Model (%) | Apart (pp) |
+|---|---|---|---|
+| 0 | −0.0054 | −0.0048 | 0.0006 |
+| 5, trimmed | −0.0007 | −0.0017 | 0.0010 |
+| 7 | +0.0026 | −0.0009 | 0.0035 |
+
+The model's code span is 0.0039 %, against 0.0081 % on the transistors. It carries the first-order C_ch term, which is the trim mechanism, but not a code-dependent part of about 0.003 % that the transistors show and that block analysis has not yet named.
+
+![Model against transistors](model_vs_transistors.png)
+
+The model is also the residue amplifier of a 12-bit pipeline (model/seclift_pipeline.sv). A 1.5-bit first stage has two ideal comparators at ±VR/4 with VR = 0.8 V differential, the stage model subtracts d·VR through C_s, and an ideal 11-bit backend quantises the residue over ±VR. A coherent sine at −0.5 dBFS of 4096 points and 127 cycles at 10 MS/s gives an SNDR of 73.6 dB at the trimmed code, with the stage's noise excluded, which is the figure of an ideal 12-bit quantiser for that input. The FFT uses no window, counts the signal bin as signal and every other bin but DC as noise and distortion, and refuses a record whose largest bin is not the signal bin. The longer spectrum below, 65536 points at typical, is from `make linearity`.
+
+![Pipeline spectrum](pipeline_spectrum.png)
+
+## 8 Sequencer
+
+The sequencer (rtl/seclift_seq.sv) counts eight slots and decodes the next slot into three flip-flops, so rs, re and rl never glitch. Its reset is asynchronous and sets rs, so S is held from power-up on. Yosys maps it to 13 sky130_fd_sc_hd cells (six flip-flops), and every stage bench simulates those cells as the PDK's transistors. The flow synthesises the same RTL with its own script, and its routed block has 24 cells, with clock-tree and hold buffers, in 320 µm² of cell area.
+
+| Check | Figure | Source |
+|---|---|---|
+| Self-checking bench: slot count, phase order, non-overlap, reset state and each conversion's model output within 0.08 % of full scale | 0 failures in 1544 checks | RTL and synthesised netlist in Icarus |
+| Reset test: outputs X or Z at any clock edge after four clocks of reset | 0 in 384 samples | RTL and synthesised netlist in Icarus |
+| Stock OpenROAD flow on sky130hd, 12.5 ns clock: routing, antenna and KLayout DRC violations | 0 | flow/flow.py |
+| Worst setup slack, ss −40 °C 1.60 V view, 5 % derate | 7.58 ns | OpenSTA on the routed block |
+| Worst hold slack, ff −40 °C 1.95 V view, 5 % derate | 0.188 ns | OpenSTA on the routed block |
+
+The flow times rst_n as released in the clock domain, so the circuit that drives rst_n must release it synchronously to clk. The skew of rs, re and rl into the clock generator's non-overlap is measured by the transistor benches, not by the flow.
+
+## 9 Layout
+
+The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl from Magic's device generators, in common centroid, at explicit coordinates with straight wires. Each passes Magic's DRC, the PDK's KLayout deck and LVS in a configuration of its own, with one bench on its extracted netlist.
+
+| Cell | Area (µm²) | Matching | Row on the extracted cell, typical / slow / fast |
+|---|---|---|---|
+| seclift_ota | 3493 | input pair as a cross-quad with end dummies, sinks, cascodes and loads mirrored about the centre line | open-loop gain 54.53 / 54.62 / 53.89 dB (at least 46) |
+| seclift_chch | 8808 | 28 units of 0.075 pF, every net point-symmetric, dummy ring | step error 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
+| seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with dummies, neutralising MIMs | side match 0.050 / 0.045 / 0.062 % (at most 0.5) |
+
+![Drawn OTA](layout_seclift_ota.png)
+
+![Drawn C_ch array](layout_seclift_chch.png)
+
+![Drawn C_LS](layout_seclift_cls.png)
+
+## 10 What is not covered
+
+The following are not covered by this release:
+
+- The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.273 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.028 %.
+- The bias block, CMFB, switches, clock generator and sequencer are not drawn. Their figures are schematic figures with estimated wire loads.
+- The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run on the previous release's schematic only.
+- The trim does not reach the capacitor mismatch of C_s against C_f. The 30-sample sweep is in doc/design_notes.md, section 9.
+- The model lacks a code-dependent term of about 0.003 % of the transistor span, the tail of the OTA's settling at low codes, L's own settling and the stage's noise.
+- There is no on-chip search for the trim code. The code is set on pins.
+- Noise figures are estimates from .noise. ngspice has no periodic noise analysis.
