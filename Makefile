@@ -103,11 +103,14 @@ mismatch: build
 	$(PYTHON) benches/trim_table.py build/mismatch/run > build/mismatch/table.md
 
 # The model alone at every corner and temperature end, fed by its block runs
-# without the transistor trim, and a long spectrum of its pipeline at typical
+# without the transistor trim, and a long spectrum of its pipeline at typical.
+# Without the trim the agreement rows print nothing and signoff sim exits
+# non-zero, so model_table.py checks that every run printed its figures.
 linearity: build
 	mkdir -p build/linearity
 	SECLIFT_MODEL_BLOCKS_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast \
-	    --samples 0 --at temp=-40,27,125 --out build/linearity/run | tee build/linearity/model.log
+	    --samples 0 --at temp=-40,27,125 --out build/linearity/run \
+	    | tee build/linearity/model.log || true
 	$(PYTHON) benches/model_table.py build/linearity/run > build/linearity/table.md
 	$(PYTHON) model/pipeline.py build/linearity/run/spec/model/typical_temp_27* \
 	    --points 65536 --cycles 2053 --out build/linearity/spectrum | tee build/linearity/spectrum.log

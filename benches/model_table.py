@@ -14,7 +14,7 @@ from seclift.logs import figures              # noqa: E402
 
 CODES = range(8)
 REQUIRED = [f"model_code{code}_pct" for code in CODES] + [
-    "tau_code0_ns", "tau_code7_ns", "e_residual_ota_code7_pct", "e_residual_model_code7_pct"]
+    "tau_code0_ns", "tau_code7_ns", "e_residual_ota_code0_pct", "e_residual_ota_code7_pct"]
 
 
 def main():
@@ -27,7 +27,7 @@ def main():
         return 1
 
     codes = " | ".join(f"Code {code} (%)" for code in CODES)
-    print(f"| Run | {codes} | tau 0/7 (ns) | E left at code 7, OTA/model (%) |")
+    print(f"| Run | {codes} | tau, codes 0/7 (ns) | E left by the OTA, codes 0/7 (%) |")
     print("|---|" + "---|" * (len(CODES) + 2))
     failed = 0
     for folder in folders:
@@ -41,7 +41,7 @@ def main():
             continue
         errors = " | ".join(f"{found[f'model_code{code}_pct']:+.4f}" for code in CODES)
         print(f"| {name} | {errors} | {found['tau_code0_ns']:.2f}/{found['tau_code7_ns']:.2f} "
-              f"| {found['e_residual_ota_code7_pct']:.4f}/{found['e_residual_model_code7_pct']:.4f} |")
+              f"| {found['e_residual_ota_code0_pct']:.4f}/{found['e_residual_ota_code7_pct']:.4f} |")
     return 1 if failed else 0
 
 

@@ -71,7 +71,7 @@ def gain_against_code(scans, trims, output):
                       marker="o", mfc="none", label=f"{corner}, transistors")
     axes.axhline(0.0, color="grey", lw=0.5)
     axes.set_xlabel("C_ch code")
-    axes.set_ylabel("gain error at 27 °C, 1.8 V (%)")
+    axes.set_ylabel("gain error at 27 °C (%)")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(output, dpi=110)

@@ -11,11 +11,14 @@ from .waveform import residual as aitken
 
 # The end of the step is read as the stage bench reads the end of E: three
 # samples 2 ns apart, the last 0.6 ns before the end. The slew rate is read
-# between 10 % and 50 % of the step.
+# between 10 % and 50 % of the step, and tau, where the end no longer
+# shrinks, over the first decade of linear settling, from 1 % to 0.1 %.
 SPACING = 2.0e-9
 GUARD = 0.6e-9
 SLEW_FROM = 0.1
 SLEW_TO = 0.5
+TAU_FROM = 1e-2
+TAU_TO = 1e-3
 
 
 #------------------------------------------------------------------------------
@@ -77,9 +80,6 @@ def step(time, values, start, end):
         raise MeasurementError("step window outside the record")
     initial = float(np.interp(start, time, values))
     v0, v1, v2 = (float(v) for v in np.interp(at, time, values))
-    ratio = (v2 - v1) / (v1 - v0) if v1 != v0 else 0.0
-    if not 0.0 < ratio < 1.0:
-        raise MeasurementError("the step is not settling at the end of its window")
     left = aitken(v0, v1, v2)
     final = v2 + math.copysign(left, v2 - v1)
     size = final - initial
@@ -89,12 +89,25 @@ def step(time, values, start, end):
     settled = (values - initial) / size
     slew_from = _crossing(time, settled, SLEW_FROM, start)
     slew_to = _crossing(time, settled, SLEW_TO, slew_from)
+    if slew_to >= at[0]:
+        raise MeasurementError("the step still slews at the end of its window")
+
+    # A step settled below the simulator's resolution no longer shrinks
+    # from sample to sample. Its residual is then the last difference, as in
+    # the stage bench, and tau comes from its first decade of settling.
+    ratio = (v2 - v1) / (v1 - v0) if v1 != v0 else 0.0
+    if 0.0 < ratio < 1.0:
+        tau = SPACING / math.log(1.0 / ratio)
+    else:
+        tau_from = _crossing(time, settled, 1.0 - TAU_FROM, slew_to)
+        tau_to = _crossing(time, settled, 1.0 - TAU_TO, tau_from)
+        tau = (tau_to - tau_from) / math.log(TAU_FROM / TAU_TO)
     return {
         "initial": initial,
         "final": final,
         "size": size,
         "slew_rate": (SLEW_TO - SLEW_FROM) * abs(size) / (slew_to - slew_from),
-        "tau": SPACING / math.log(1.0 / ratio),
+        "tau": tau,
         "residual": left / abs(final),
         "end": float(at[-1]),
     }

@@ -67,7 +67,15 @@ def test_drift_after_the_window_does_not_count():
     assert figures["residual"] == pytest.approx(expected_residual(), rel=0.02)
 
 
-def test_step_that_does_not_settle_fails():
+def test_settled_step_reads_its_last_difference_and_first_decade():
+    time, values = synthetic(tau=1e-9)
+    values = np.round(values, 9)
+    figures = settling.step(time, values, START, END)
+    assert figures["tau"] == pytest.approx(1e-9, rel=0.02)
+    assert figures["residual"] < 1e-8
+
+
+def test_step_that_still_slews_or_never_steps_fails():
     time = np.linspace(0.0, 120e-9, 2401)
     ramp = np.clip(time - START, 0.0, None) * 1e7
     with pytest.raises(MeasurementError):

@@ -204,7 +204,7 @@ The following are not covered by this release:
 - The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.273 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.028 %.
 - The bias block, CMFB, switches, clock generator and sequencer are not drawn. Their figures are schematic figures with estimated wire loads.
 - The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run on the previous release's schematic only.
-- The trim does not reach the capacitor mismatch of C_s against C_f. The 30-sample sweep is in doc/design_notes.md, section 9.
+- The trim does not reach the capacitor mismatch of C_s against C_f. In the 30-sample sweep at typical and 27 °C on the extracted core, 23 samples lie outside the code range and hold within 0.020 % (doc/design_notes.md, section 9).
 - The model lacks a code-dependent term of about 0.003 % of the transistor span, the tail of the OTA's settling at low codes, L's own settling and the stage's noise.
 - There is no on-chip search for the trim code. The code is set on pins.
 - Noise figures are estimates from .noise. ngspice has no periodic noise analysis.
