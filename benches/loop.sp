@@ -65,6 +65,7 @@ foreach entry 100 101 10 11
   dc vaidc $&low $&top 0.5m
   let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
   meas dc close when cmerr=0
+  set close_level = "$&close"
   let low = close - 0.0005
   let top = close + 0.0005
   dc vaidc $&low $&top 0.05m
@@ -73,6 +74,15 @@ foreach entry 100 101 10 11
   alter vaidc dc = $&fine
   op
   let cmcheck = abs((v(fp) + v(fn)) / 2 - v(vcm))
+
+  * One point of the last sweep that converges to another state makes a
+  * false crossing (ss, 1.98 V, 125 C), so the level of the sweep before
+  * is taken when the last one misses.
+  if cmcheck > 0.01
+    alter vaidc dc = $close_level
+    op
+    let cmcheck = abs((v(fp) + v(fn)) / 2 - v(vcm))
+  end
   if cmcheck > 0.01
     echo "loop: output common mode $&cmcheck V off vcm"
     quit 1

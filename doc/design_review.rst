@@ -186,12 +186,13 @@ logic.
        0.005 %, so a model with no trim mechanism passes agree_pp, and a
        single-pole GBW from .ac misses the folding-node pole.
      - The model row cannot tell a good model from a bad one
-     - The model takes the slew rate and τ at codes 0 and 7 from a
-       transistor transient of the OTA with its own E load (C_ch, C_LS and
-       the next stage as drawn), prints the E residual of that transient
-       beside its own, and carries the letter's first-order C_ch term.
-       Project rows hold the model to the transistors at codes 0 and 7 as
-       well as at the trimmed code.
+     - The model takes the slew rate, the local τ and the E residual at
+       codes 0 and 7 from a transistor transient of the OTA with its own E
+       load (C_ch, C_LS and the next stage as drawn), read at the end of E
+       as the stage bench reads it, and carries the letter's first-order
+       C_ch term. Project rows hold the model to the transistors at codes 0
+       and 7 as well as at the trimmed code (0.0006 and 0.0037 pp at
+       typical).
      - model bench (agree_pp, agree_code0_pp and agree_code7_pp rows),
        benches/ota_settle.sp, design notes, section 11.
    * - E3

@@ -22,7 +22,7 @@ A conversion takes eight 12.5 ns slots: S (sample, slots 0 and 1), E (estimate, 
 
 ## 2 Results
 
-The table below lists the figures of `signoff run signoff/seclift.toml` on this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the extracted OTA, C_ch array and C_LS, with the other blocks as schematics; signoff's own table calls these "on the schematic" because not every cell is drawn. The model figures come from the real-number model fed by block runs on the same netlists, and the logic figures from the sequencer's RTL, its synthesised netlist and its routed block. Rows not met stand in signoff/pending with their best figure. doc/datasheet.md gives every figure with its run.
+The table below lists the figures of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release, at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks for them. Every stage figure comes from the extracted OTA, C_ch array and C_LS, with the other blocks as schematics; signoff's own table calls these "on the schematic" because not every cell is drawn. The model figures come from the real-number model fed by block runs on the same netlists, and the logic figures from the sequencer's RTL, its synthesised netlist and its routed block. Rows not met stand in signoff/pending with their best figure. doc/datasheet.md gives every figure with its run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ The table below lists the figures of `signoff run signoff/seclift.toml` on this 
 | Start-up, output common mode | ≤ 25 mV | 1.18 mV | typical, −40 °C | met |
 | Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | met |
 | Input-referred noise (estimate from .noise) | ≤ 150 µV | 113 µV | typical | met |
-| Model against transistors, trimmed code (model) | ≤ 0.02 pp | 0.0010 pp | typical | met |
-| Model against transistors, codes 0 and 7 (model) | ≤ 0.02 pp | 0.0035 pp | typical, code 7 | met |
+| Model against transistors, trimmed code (model) | ≤ 0.02 pp | 0.0011 pp | typical | met |
+| Model against transistors, codes 0 and 7 (model) | ≤ 0.02 pp | 0.0037 pp | typical, code 7 | met |
 | SNDR of the model's 12-bit pipeline (stretch, model) | ≥ 68 dB | 73.6 dB | typical | met |
 | Sequencer bench, failed checks | 0 | 0 | RTL and netlist | met |
 | Reset test, unknown outputs | 0 | 0 | RTL and netlist | met |

@@ -50,7 +50,7 @@ The stage's pins are listed below.
 
 ## 3 Results
 
-The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` of this release at the corners of signoff/seclift.limits.toml (typical: tt, 1.8 V, 27 °C; slow: ss, 1.62 V, high resistors and capacitors; fast: ff, 1.98 V, low resistors and capacitors), at both temperature ends where a row asks. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
+The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml (typical: tt, 1.8 V, 27 °C; slow: ss, 1.62 V, high resistors and capacitors; fast: ff, 1.98 V, low resistors and capacitors), at both temperature ends where a row asks. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -68,9 +68,9 @@ The table below lists every row of the specification and the project's main rows
 | Start-up, output common mode after three conversions | ≤ 25 mV | 1.18 mV | typical, −40 °C | extracted core, startup bench | met |
 | Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | extracted core, stage bench | met |
 | Input-referred noise | ≤ 150 µV | 113 µV | typical | extracted core, an estimate from .noise | met |
-| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0016 pp | typical | model and extracted core | met |
+| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0011 pp | typical | model and extracted core | met |
 | Model against transistors, code 0 | ≤ 0.02 pp | 0.0006 pp | typical | model and extracted core | met |
-| Model against transistors, code 7 | ≤ 0.02 pp | 0.0035 pp | typical | model and extracted core | met |
+| Model against transistors, code 7 | ≤ 0.02 pp | 0.0037 pp | typical | model and extracted core | met |
 | SNDR of the model's 12-bit pipeline, stretch | ≥ 68 dB | 73.6 dB | typical | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 1544 | | RTL and synthesised netlist in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 of 384 | | RTL and synthesised netlist in Icarus | met |
@@ -114,11 +114,11 @@ The trim bench's figures from the whole run are given below. Each corner is trim
 | Slow | −0.0010 | +0.0080 | 1 | +0.0132 | −0.0279 |
 | Fast | −0.0046 | +0.0028 | 4 | −0.0022 | +0.0181 |
 
-The plot below shows the gain error against the code at the trim point at each corner, from the model's block-fed runs (`make linearity`) and from the transistor trim at codes 0 and 7. The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
+The plot below shows the gain error against the code at 27 °C at each corner, from the model's block-fed runs at each corner's own supply (`make linearity`) and from the transistor trim at codes 0 and 7 at the trim point's 1.8 V. The model carries the first-order term of the trim, about half the transistor span (section 7). The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
 
 ![Gain error against code](gain_vs_code.png)
 
-The next plot shows the held gain error against temperature, from the trim bench at both temperature ends and from the model at the held code.
+The next plot shows the held gain error against temperature, from the trim bench at both temperature ends and from the model at the held code. At 125 °C the model's E term takes what the OTA's own transient leaves without the CMFB, several times what the stage leaves, so the model is held to the transistors at typical and 27 °C only.
 
 ![Held gain error against temperature](held_vs_temperature.png)
 
@@ -151,15 +151,15 @@ The total at typical is 113.5 µVrms against the 150 µVrms limit (noise bench, 
 
 The real-number model (model/seclift_stage_model.sv) computes each conversion from the charge equations in Icarus, timed by the sequencer's own phase requests. E slews and settles with the slew rate and time constant of the OTA's own transient, the level shift leaves (1 + λ)/G² of the static charge with λ from C_LS, C_L, C_IN, β and the code's C_ch, the uncancelled output coupling adds C_a/(C_LS·G), and what E leaves reaches the output through L with the folding node's late share carried by C_ch. Every parameter comes from block runs that the model bench makes at its own corner on the extracted cells: A, A_x and C_IN from axbeta, C_ch at each code, C_LS, the MIM unit, the clock generator's gap, and the slew rate and τ at codes 0 and 7 from a transient of the OTA with its own E load. doc/design_notes.md, section 11, gives the equations and the parameters.
 
-The model bench runs the transistor trim at the same corner and compares. The table below is from the whole run at typical.
+The model bench runs the transistor trim at the same corner and compares. The table below is from the CI run at typical.
 
 | Code | Transistors (%) | Model (%) | Apart (pp) |
 |---|---|---|---|
 | 0 | −0.0054 | −0.0048 | 0.0006 |
-| 5, trimmed | −0.0007 | −0.0017 | 0.0010 |
-| 7 | +0.0026 | −0.0009 | 0.0035 |
+| 5, trimmed | −0.0007 | −0.0018 | 0.0011 |
+| 7 | +0.0026 | −0.0011 | 0.0037 |
 
-The model's code span is 0.0039 %, against 0.0081 % on the transistors. It carries the first-order C_ch term, which is the trim mechanism, but not a code-dependent part of about 0.003 % that the transistors show and that block analysis has not yet named.
+The model's code span is 0.0038 %, against 0.0081 % on the transistors. It carries the first-order C_ch term, which is the trim mechanism, but not a code-dependent part of about 0.003 % that the transistors show and that block analysis has not yet named.
 
 ![Model against transistors](model_vs_transistors.png)
 
@@ -203,7 +203,7 @@ The following are not covered by this release:
 
 - The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.273 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.028 %.
 - The bias block, CMFB, switches, clock generator and sequencer are not drawn. Their figures are schematic figures with estimated wire loads.
-- The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run on the previous release's schematic only.
+- The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run with each block's shortest bench only, not with the stage and trim benches (doc/design_notes.md, section 8).
 - The trim does not reach the capacitor mismatch of C_s against C_f. In the 30-sample sweep at typical and 27 °C on the extracted core, 23 samples lie outside the code range and hold within 0.020 % (doc/design_notes.md, section 9).
 - The model lacks a code-dependent term of about 0.003 % of the transistor span, the tail of the OTA's settling at low codes, L's own settling and the stage's noise.
 - There is no on-chip search for the trim code. The code is set on pins.

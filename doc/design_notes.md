@@ -147,18 +147,21 @@ The stage, trim, startup and loop benches solve with KLU instead of ngspice's de
 
 ## 5 CPU time
 
-The table below lists the runs of the whole `signoff run signoff/seclift.toml` of this release on 8 cores, on the extracted core, with nothing else running. Each time runs from a run's deck to its last file, one thread a run.
+The table below lists the runs of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, nothing else running), on the extracted core. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for about half its time.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 6.3 min | 114 min |
-| stage | 7 | 4.6 min | 32 min |
-| loop | 6 | 3.8 min | 23 min |
-| startup | 6 | 3.3 min | 20 min |
-| axbeta | 6 | 1.5 min | 9 min |
-| noise, clkgen and switch_ron | 5 | 0.8 min | 3.9 min |
+| trim | 18 | 5.7 min | 102.5 min |
+| stage | 7 | 4.1 min | 28.5 min |
+| startup | 6 | 3.7 min | 22.4 min |
+| loop | 6 | 3.7 min | 21.9 min |
+| model | 1 | 4.7 min | 4.7 min, about 7 CPU minutes |
+| noise | 1 | 3.1 min | 3.1 min |
+| axbeta | 6 | 0.44 min | 2.7 min |
+| flow | 1 | 1.7 min | 1.7 min, on two cores |
+| clkgen, switch_ron and logic | 5 | 0.3 min | 1.4 min |
 
-The spec check took 26.0 minutes of wall time and 201 CPU minutes, against 12.9 minutes and 97 CPU minutes on the schematic of the previous release, and 36.7 minutes and 279 CPU minutes on the extracted core before the changes of section 4 (KLU, the loop bench's search, the startup step). The extracted OTA alone is 492 devices. The drawn cells' own configurations add about 2.5 minutes (the OTA's bench on its extracted fingers) and seconds for the C_ch array and C_LS. The whole CI run, `bash .ci/run` on a clean clone of the commit that brought the extracted core with an empty HOME, took 22.8 minutes of wall time on 8 cores with nothing else running, under the 35 asked, and gave the same figures as the run above. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
+The spec check took 25.7 minutes of wall time and the planted faults 54 s, and the whole CI run took 27.0 minutes and 191 CPU minutes, under the 35 asked and the 30 aimed at. signoff starts runs in the order of the rows, so the model bench started after 21 minutes and ended last, 4.7 minutes later (section 10, item 34). The drawn cells' three configurations run beside the stage's and ended within its first minutes. In the previous release the spec check took 26.0 minutes and 201 CPU minutes without the model, logic and flow benches, and the whole run of this release before the changes of item 34 took 32.2 minutes for the spec check. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
 
 ## 6 Drawn core
 
@@ -187,20 +190,20 @@ The bias block's 0.100 mA is the 10 µA reference, 10 µA each into the vbp, vcp
 
 ## 8 Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on the previous release, on the schematic, before the stage benches took the extracted core, the neutralising capacitors, the asynchronous reset and the new bias currents. It was not run again on this release.
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on this release, on the extracted core with the other blocks as schematics. The loop and startup benches were run again by themselves after the mend below (`signoff sim benches/crossings.toml loop --corner ss_high --at temp=125` and the startup bench at the four crossings).
 
 | Crossing | Temperature | A (dB) | Balance C_ch (fF) | cmc − vcmb (mV) | PM, level shift | Start-up (mV) | R_on (Ω) |
 |---|---|---|---|---|---|---|---|
-| ff_low_hot | −40 °C | 53.9 | 635 | +1.97 | 88.7° | 9.2 | 224 |
-| ff_low_hot | 125 °C | 52.0 | 634 | +1.93 | 88.6° | 7.2 | |
-| ss_high | −40 °C | 55.9 | 535 | −1.94 | 87.8° | 3.6 | 209 |
-| ss_high | 125 °C | 54.4 | 512 | −2.00 | 87.8° | 2.4 | |
-| ss_passive_low | −40 °C | 54.6 | 566 | −1.71 | 99.0° | 2.9 | 701 |
-| ss_passive_low | 125 °C | 52.0 | 508 | −1.78 | 90.5° | 8.0 | |
-| ff_passive_high | −40 °C | 55.0 | 603 | +1.74 | 86.7° | 9.7 | 154 |
-| ff_passive_high | 125 °C | 53.9 | 625 | +1.71 | 87.2° | 11.8 | |
+| ff_low_hot | −40 °C | 54.0 | 652 | −0.30 | 88.1° | 1.58 | 224 |
+| ff_low_hot | 125 °C | 52.0 | 651 | −0.57 | 88.2° | 3.56 | |
+| ss_high | −40 °C | 55.9 | 555 | −0.38 | 87.3° | 1.58 | 209 |
+| ss_high | 125 °C | 54.4 | 530 | −0.62 | 87.5° | 1.38 | |
+| ss_passive_low | −40 °C | 54.6 | 589 | −0.18 | 94.6° | 0.71 | 701 |
+| ss_passive_low | 125 °C | 52.0 | 528 | −0.43 | 89.5° | 0.85 | |
+| ff_passive_high | −40 °C | 55.0 | 618 | −0.46 | 86.6° | 0.03 | 154 |
+| ff_passive_high | 125 °C | 53.9 | 641 | −0.71 | 87.1° | 0.22 | |
 
-Every row of these benches is met at every crossing. The estimation and common-mode margins are 85.5° and 65.9° at worst, and the clock generator's gaps lie between 0.74 and 1.47 ns with leads of 0.48 ns at least. The stage and trim benches were not run at the crossings.
+In the first run the loop bench stopped at ss_high, 125 °C, with the output common mode 82 mV off vcm (section 10, item 36). Once mended, every row of these benches is met at every crossing. The estimation and common-mode margins are 85.2° and 69.8° at worst, and the clock generator's gaps lie between 0.74 and 1.47 ns with leads of 0.42 ns at least. The stage and trim benches were not run at the crossings.
 
 ## 9 Mismatch sweep
 
@@ -281,6 +284,7 @@ Each failure met so far is listed with its cause and fix.
 33. The whole `signoff run signoff/seclift.toml` on the extracted core first took 36.7 minutes of wall time and 279 CPU minutes, against 12.9 and 97 on the schematic. The extracted OTA is 492 single-finger devices with their wiring. The loop bench spent most of its 10 minutes a run in 162 operating points of its cmc search, and the transient benches in the default solver. KLU, a search of 84 points and a 0.2 ns startup step brought the run to the times of section 5.
 34. With the model, logic and flow benches added, the spec check of the whole run took 32.2 minutes. signoff starts runs in the order of the rows, so the model bench, the only run of its row, started after 24 minutes and ran alone for its last 6 of 8.4 minutes. Its block runs now go on as batch processes beside its trim, its trim takes the held pair in the same transient, and the axbeta search takes four sweeps of 21 points instead of five of 51 (the same figures to the printed digit, 50 s against 107 s). The model bench takes 5.0 minutes, and the drawn cells' configurations run beside the stage's in CI (section 5).
 35. The model's first E step took τ over the first decade of linear settling of the OTA's transient, from 1 % to 0.1 %. At 125 °C the transient has a slow part of about 1 % that creeps over hundreds of nanoseconds after E, the 1 % to 0.1 % decade fell in it, τ read 40 to 80 ns, and the model's gain error read −0.5 to −1 % in `make linearity`. The bench now reads the end of E as the stage bench does, from three samples 2 ns apart, and the model scales that residual to other steps and E times with the local τ.
+36. At ss, 1.98 V and 125 °C (a crossing), the loop bench stopped with the output common mode 82 mV off vcm. Its last cmc sweep had one point that converged to another state after gmin stepping failed (+0.79 V of common-mode error between +0.001 V and −0.086 V), and meas took that false crossing. The output common mode moves about 0.9 V a millivolt of cmc there. When the last sweep's level misses by more than 10 mV, the bench now takes the level of the sweep before, which put the common mode within 1 mV at that crossing. The other corners never reach that branch.
 
 ## 11 Model
 
@@ -297,7 +301,7 @@ The model (model/seclift_stage_model.sv) computes each conversion from the charg
 
 The code's trim mechanism is the first-order C_ch term of λ (section 2.2). A larger step slews for (V − V_b)/SR longer and so leaves exp((V − V_b)/(SR·τ)) more, and a longer E leaves exp(−Δt/τ) less. The last line carries the E residual into L. At the end of E the folding node has reached only A_x,fast = g_m1/g_mc of the input, and it moves to A_x as the output current dies, so C_ch carries the difference onto the floating output node, where the L loop returns it up to 1/G.
 
-The model bench (benches/model_bench.py, bench model) takes every parameter from block runs at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted OTA, C_ch array and C_LS. The table below lists them with the figures of its run at typical (`signoff sim signoff/seclift.toml model --corner typical`, extracted core).
+The model bench (benches/model_bench.py, bench model) takes every parameter from block runs at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted OTA, C_ch array and C_LS. The table below lists them with the figures of its run at typical in the clean-clone CI run of this release (extracted core).
 
 | Parameter | Block run | Typical |
 |---|---|---|
@@ -316,17 +320,31 @@ The bench then runs the trim bench's procedure (benches/trim.py) at the same cor
 
 | Code | Transistors (%) | Model (%) | Apart (pp) |
 |---|---|---|---|
-| 0 | −0.00544 | −0.00483 | 0.0006 |
-| 5 (trimmed) | −0.00069 | −0.00172 | 0.0010 |
-| 7 | +0.00261 | −0.00090 | 0.0035 |
+| 0 | −0.00544 | −0.00484 | 0.0006 |
+| 5 (trimmed) | −0.00069 | −0.00176 | 0.0011 |
+| 7 | +0.00261 | −0.00106 | 0.0037 |
 
 The trimmed pair read −0.00016 % when the bench still started a second transient for it, after a new reset and warm-up, so the pair that follows the code change reads 0.0005 % lower.
 
-The model's span over the seven codes is 0.0039 %, against 0.0081 % on the transistors. Section 2.2 put the rest of the transistor span in the E residual carried by C_ch, which the model's last step gives as only 0.001 % at code 7 from its own E residual. The model therefore lacks a code-dependent term of about 0.003 %, which it does not yet name. Every difference is within the 0.02 pp of the specification's agreement row and of the two project rows at codes 0 and 7.
+The model's span over the seven codes is 0.0038 %, against 0.0081 % on the transistors. Section 2.2 put the rest of the transistor span in the E residual carried by C_ch, which the model's last step gives as under 0.001 % at code 7 from the OTA transient's E residual. The model therefore lacks a code-dependent term of about 0.003 %, which it does not yet name. Every difference is within the 0.02 pp of the specification's agreement row and of the two project rows at codes 0 and 7.
 
 The same model is the residue amplifier of a 1.5-bit first stage in model/seclift_pipeline.sv, with two ideal comparators at ±VR/4 (VR = 0.8 V differential), reference subtraction through C_s and an ideal 11-bit backend over ±VR. A coherent sine at −0.5 dBFS of 4096 points and 127 cycles gives an SNDR of 73.62 dB at the trimmed code, the figure of an ideal 12-bit quantiser for that input (73.62 dB), because the stage's error of 0.002 % is far under an LSB. The FFT and SNDR are in seclift/spectrum.py. The stage's noise is not modelled.
 
-`make linearity` runs the model bench without the transistor trim at every corner and temperature end, and a longer spectrum of 65536 points at typical. Its results are in section 14.
+`make linearity` runs the model bench without the transistor trim at every corner and temperature end, each at its corner's own supply, and a longer spectrum of 65536 points and 2053 cycles at typical. The table below is its run on this release (benches/model_table.py writes it from the runs' logs). The code scans are the model's gain error over the ±0.4 V pair.
+
+| Run | Code 0 (%) | Code 1 (%) | Code 2 (%) | Code 3 (%) | Code 4 (%) | Code 5 (%) | Code 6 (%) | Code 7 (%) | tau, codes 0/7 (ns) | E left by the OTA, codes 0/7 (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fast_temp_-40.0 | -0.0053 | -0.0047 | -0.0042 | -0.0036 | -0.0031 | -0.0025 | -0.0020 | -0.0014 | 1.71/3.07 | 0.0001/0.0039 |
+| fast_temp_125.0 | -0.0091 | -0.0085 | -0.0078 | -0.0072 | -0.0065 | -0.0059 | -0.0053 | -0.0046 | 22.54/6.19 | 0.2347/0.1965 |
+| fast_temp_27.0 | -0.0056 | -0.0050 | -0.0044 | -0.0038 | -0.0032 | -0.0027 | -0.0022 | -0.0017 | 6.76/3.78 | 0.0003/0.0227 |
+| slow_temp_-40.0 | -0.0039 | -0.0033 | -0.0026 | -0.0020 | -0.0014 | -0.0009 | -0.0005 | -0.0005 | 3.51/4.32 | 0.0004/0.0890 |
+| slow_temp_125.0 | -0.0135 | -0.0133 | -0.0133 | -0.0135 | -0.0140 | -0.0148 | -0.0159 | -0.0175 | 15.19/7.78 | 0.4917/1.0816 |
+| slow_temp_27.0 | -0.0047 | -0.0039 | -0.0032 | -0.0026 | -0.0021 | -0.0018 | -0.0018 | -0.0022 | 6.75/5.21 | 0.0121/0.2337 |
+| typical_temp_-40.0 | -0.0044 | -0.0038 | -0.0032 | -0.0027 | -0.0021 | -0.0015 | -0.0010 | -0.0005 | 1.92/3.45 | 0.0001/0.0148 |
+| typical_temp_125.0 | -0.0113 | -0.0108 | -0.0103 | -0.0099 | -0.0094 | -0.0090 | -0.0086 | -0.0083 | 20.60/7.21 | 0.4461/0.5206 |
+| typical_temp_27.0 | -0.0048 | -0.0042 | -0.0035 | -0.0029 | -0.0023 | -0.0018 | -0.0013 | -0.0011 | 5.92/4.22 | 0.0010/0.0634 |
+
+The longer spectrum gives an SNDR of 73.52 dB. Two things set the model apart from the transistors here. At 27 °C the model's span is about half the transistors' (section 2.2), and at the slow corner its scan bends down at the top codes, where the OTA transient leaves 0.23 % at code 7 at 1.62 V. At 125 °C the model reads −0.005 to −0.018 %, while the trim bench holds +0.012 % (typical), −0.028 % (slow) and +0.018 % (fast). The OTA transient without the CMFB leaves 0.2 to 1.1 % at 125 °C, several times what the stage leaves, and the model's E term carries that excess. The model is therefore held to the transistors only where its rows put it, at typical and 27 °C.
 
 ## 12 Sequencer bench and reset test
 
