@@ -28,7 +28,7 @@ A conversion takes eight 12.5 ns slots of the 80 MHz clock. The phases are given
 
 The non-overlap gaps lie between 0.74 and 1.47 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench).
 
-The plot below is the stage bench of the whole run at typical and code 4, on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+The plot below is the stage bench of a whole run of this release at typical and code 4, on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
 
 ![Stage bench at typical](stage_conversion.png)
 
@@ -50,7 +50,7 @@ The stage's pins are listed below.
 
 ## 3 Results
 
-The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml (typical: tt, 1.8 V, 27 °C; slow: ss, 1.62 V, high resistors and capacitors; fast: ff, 1.98 V, low resistors and capacitors), at both temperature ends where a row asks. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
+The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks. The typical corner is tt at 1.8 V and 27 °C, the slow corner ss at 1.62 V with high resistors and capacitors, and the fast corner ff at 1.98 V with low ones. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -161,7 +161,7 @@ The table below lists the runs of `signoff run signoff/seclift.toml` in the clea
 | flow | 1 | 1.7 min | 1.7 min, on two cores |
 | clkgen, switch_ron and logic | 5 | 0.3 min | 1.4 min |
 
-The spec check took 25.7 minutes of wall time and the planted faults 54 s, and the whole CI run took 27.0 minutes and 191 CPU minutes, under the 35 asked and the 30 aimed at. signoff starts runs in the order of the rows, so the model bench started after 21 minutes and ended last, 4.7 minutes later (section 10, item 34). The drawn cells' three configurations run beside the stage's and ended within its first minutes. In the previous release the spec check took 26.0 minutes and 201 CPU minutes without the model, logic and flow benches, and the whole run of this release before the changes of item 34 took 32.2 minutes for the spec check. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
+The spec check took 25.7 minutes of wall time and the planted faults 54 s, and the whole CI run took 27.0 minutes and 191 CPU minutes, under the 35 asked and the 30 aimed at. A second clean-clone run, on the commit that brought the loop bench's fallback (section 10, item 36), took 25.7 minutes and 186 CPU minutes and gave the same figures. signoff starts runs in the order of the rows, so the model bench started after 21 minutes and ended last, 4.7 minutes later (section 10, item 34). The drawn cells' three configurations run beside the stage's and ended within its first minutes. In the previous release the spec check took 26.0 minutes and 201 CPU minutes without the model, logic and flow benches, and the whole run of this release before the changes of item 34 took 32.2 minutes for the spec check. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
 
 ## 6 Drawn core
 
