@@ -252,15 +252,15 @@ def transistor_trim(folder, root):
     spec = importlib.util.spec_from_file_location("trim_bench", os.path.join(root, "benches/trim.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    bench.LEVELS = [0.0] * bench.WARM_UP + list(bench.PAIR) * 3
-    deck = bench.write_deck(folder, root)
+    levels = [0.0] * bench.WARM_UP + list(bench.PAIR) * 3
+    deck = bench.write_deck(folder, root, levels)
 
     session = Session(os.path.join(folder, "trim_ngspice.log"))
     steps = bench.Trim(session)
     session.command(f"source {deck}")
     steps.corner(bench.TRIM_VDD, bench.TRIM_TEMP)
     steps.code(trim_choice.CODE_MIN)
-    stop = sequence.conversion_start(len(bench.LEVELS)) + 2e-9
+    stop = sequence.conversion_start(len(levels)) + 2e-9
     steps.pause_at(bench.pause_time(1))
     session.command(f"tran {bench.TIME_STEP} {stop:.6e}")
 

@@ -51,9 +51,9 @@ VECTORS = {
 # Deck
 #------------------------------------------------------------------------------
 
-def write_deck(folder, root):
-    levels_p = sequence.pwl([+level / 2 for level in LEVELS])
-    levels_n = sequence.pwl([-level / 2 for level in LEVELS])
+def write_deck(folder, root, levels=LEVELS):
+    levels_p = sequence.pwl([+level / 2 for level in levels])
+    levels_n = sequence.pwl([-level / 2 for level in levels])
     text = f"""Seclift trim: stepped C_ch code at the trim point, held code at the corner
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}

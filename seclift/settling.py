@@ -109,18 +109,5 @@ def step(time, values, start, end):
         "slew_rate": (SLEW_TO - SLEW_FROM) * abs(size) / (slew_to - slew_from),
         "tau": tau,
         "residual": left / abs(final),
-        "end": float(at[-1]),
     }
 
-
-def scaled_left(residual, bench_size, size, slew_rate, tau, later):
-    """What a step of another size leaves, from a measured residual.
-
-    Past the linear range the step slews for (size - bench_size)/slew_rate
-    longer, which leaves exp(that/tau) more; a step read later by `later`
-    leaves exp(-later/tau) less. Never more than the step itself."""
-    if slew_rate <= 0 or tau <= 0 or bench_size <= 0:
-        raise MeasurementError("slew rate, tau and bench step must be positive")
-    size = abs(size)
-    left = residual * bench_size * math.exp((size - bench_size) / (slew_rate * tau))
-    return min(size, left * math.exp(-later / tau))

@@ -5,6 +5,7 @@
 import math
 import re
 
+from . import logs
 from .gain import MeasurementError
 
 CODE_MIN = 0
@@ -50,25 +51,20 @@ def bracket_pct(error_low, error_high):
 #------------------------------------------------------------------------------
 
 _SCAN = re.compile(r"^code (\d): ([-+]?[0-9.eE+-]+) % at the trim point$")
-_FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.eE+-]+)$")
 LOG_FIGURES = ("gain_error_signed_pct", "bracket_pct", "code")
 
 
 def read_log(text):
     """The code scan and figures that the trim bench printed in one run."""
-    scan, figures = {}, {}
+    scan = {}
     for line in text.splitlines():
         line = line.strip()
         found = _SCAN.match(line)
         if found:
             scan[int(found.group(1))] = _finite(float(found.group(2)), line)
-            continue
-        found = _FIGURE.match(line)
-        if found:
-            figures[found.group(1)] = _finite(float(found.group(2)), line)
-    missing = [name for name in LOG_FIGURES if name not in figures]
-    if missing or CODE_MIN not in scan or CODE_MAX not in scan:
-        raise MeasurementError(f"trim log incomplete: missing {missing or 'code scan'}")
+    if CODE_MIN not in scan or CODE_MAX not in scan:
+        raise MeasurementError("trim log incomplete: missing code scan")
+    figures = logs.figures(text, LOG_FIGURES)
     figures["code"] = int(figures["code"])
     if not CODE_MIN <= figures["code"] <= CODE_MAX:
         raise MeasurementError(f"chosen code {figures['code']} out of range")

@@ -90,17 +90,6 @@ def test_window_outside_the_record_fails():
         settling.step(time, values, START, END)
 
 
-def test_scaled_left_follows_slew_and_time():
-    assert settling.scaled_left(1e-3, 0.8, 0.8, 100e6, 4e-9, 0.0) == pytest.approx(0.8e-3)
-    larger = settling.scaled_left(1e-3, 0.8, 1.2, 100e6, 4e-9, 0.0)
-    assert larger == pytest.approx(0.8e-3 * math.exp(0.4 / 0.4))
-    later = settling.scaled_left(1e-3, 0.8, 0.8, 100e6, 4e-9, 8e-9)
-    assert later == pytest.approx(0.8e-3 * math.exp(-2.0))
-    assert settling.scaled_left(0.5, 0.8, 0.01, 100e6, 4e-9, 0.0) <= 0.01
-    with pytest.raises(MeasurementError):
-        settling.scaled_left(1e-3, 0.8, 0.8, 0.0, 4e-9, 0.0)
-
-
 def test_rising_edge():
     time = np.linspace(0, 10e-9, 11)
     values = np.clip(time - 4e-9, 0, None) * 1e9
