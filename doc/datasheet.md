@@ -124,7 +124,7 @@ The next plot shows the held gain error against temperature, from the trim bench
 
 ## 5 Power
 
-The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench, with an estimated switch load.
+The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta (`make scans`) with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench of the CI run, on the schematic, with an estimated switch load.
 
 | Block | Current | Power |
 |---|---|---|
@@ -185,7 +185,7 @@ The flow times rst_n as released in the clock domain, so the circuit that drives
 
 The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl from Magic's device generators, in common centroid, at explicit coordinates with straight wires. Each passes Magic's DRC, the PDK's KLayout deck and LVS in a configuration of its own, with one bench on its extracted netlist.
 
-| Cell | Area (µm²) | Matching | Row on the extracted cell, typical / slow / fast |
+| Cell | Area (µm²) | Matching | Row on the extracted cell in the CI run, typical / slow / fast |
 |---|---|---|---|
 | seclift_ota | 3493 | input pair as a cross-quad with end dummies, sinks, cascodes and loads mirrored about the centre line | open-loop gain 54.53 / 54.62 / 53.89 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF, every net point-symmetric, dummy ring | step error 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |

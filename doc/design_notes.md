@@ -285,6 +285,7 @@ Each failure met so far is listed with its cause and fix.
 34. With the model, logic and flow benches added, the spec check of the whole run took 32.2 minutes. signoff starts runs in the order of the rows, so the model bench, the only run of its row, started after 24 minutes and ran alone for its last 6 of 8.4 minutes. Its block runs now go on as batch processes beside its trim, its trim takes the held pair in the same transient, and the axbeta search takes four sweeps of 21 points instead of five of 51 (the same figures to the printed digit, 50 s against 107 s). The model bench takes 5.0 minutes, and the drawn cells' configurations run beside the stage's in CI (section 5).
 35. The model's first E step took τ over the first decade of linear settling of the OTA's transient, from 1 % to 0.1 %. At 125 °C the transient has a slow part of about 1 % that creeps over hundreds of nanoseconds after E, the 1 % to 0.1 % decade fell in it, τ read 40 to 80 ns, and the model's gain error read −0.5 to −1 % in `make linearity`. The bench now reads the end of E as the stage bench does, from three samples 2 ns apart, and the model scales that residual to other steps and E times with the local τ.
 36. At ss, 1.98 V and 125 °C (a crossing), the loop bench stopped with the output common mode 82 mV off vcm. Its last cmc sweep had one point that converged to another state after gmin stepping failed (+0.79 V of common-mode error between +0.001 V and −0.086 V), and meas took that false crossing. The output common mode moves about 0.9 V a millivolt of cmc there. When the last sweep's level misses by more than 10 mV, the bench now takes the level of the sweep before, which put the common mode within 1 mV at that crossing. The other corners never reach that branch.
+37. `make linearity` reported success once while its spectrum step had failed, because a recipe that pipes into tee takes tee's exit status. The Makefile now runs its recipes in bash with pipefail. The linearity sweep itself exits non-zero by design, since its runs print no agreement figures without the trim, so that one line tolerates it and benches/model_table.py checks that every run printed its figures.
 
 ## 11 Model
 
@@ -348,7 +349,7 @@ The longer spectrum gives an SNDR of 73.52 dB. Two things set the model apart fr
 
 ## 12 Sequencer bench and reset test
 
-The sequencer is checked by two testbenches in Icarus (benches/logic.py, bench logic), each run on the RTL and on the synthesised netlist with the PDK's functional cell models. The self-checking bench (rtl/seclift_seq_tb.sv) drives the sequencer at 80 MHz together with the stage model, with the model figures of tests/cases/seclift_model_params.svh. It runs 40 conversions over ten input levels within ±0.4 V differential and codes 0, 2, 4 and 7. It checks the state during reset (rs high, re and rl low), including before the first clock edge, so a synchronous reset fails, and until the first clock edge after release. After release exactly one request must be high in every slot, no two requests may be high together at any change, the phases must follow S, E, L with 2, 3 and 3 slots, and every conversion must last 8 slots. Every model output must lie within 0.64 mV (0.08 % of the 0.8 V full-scale output) of twice its level. The reset test (rtl/seclift_seq_reset_tb.sv) starts with every register unknown, holds rst_n low for four clocks with the clock running, releases it and counts the outputs that are X or Z at every clock edge over four conversions. In the run of this release the bench made 1544 checks with no failure, and the reset test found no unknown output in 384 samples.
+The sequencer is checked by two testbenches in Icarus (benches/logic.py, bench logic), each run on the RTL and on the synthesised netlist with the PDK's functional cell models. The self-checking bench (rtl/seclift_seq_tb.sv) drives the sequencer at 80 MHz together with the stage model, with the model figures of tests/cases/seclift_model_params.svh. It runs 40 conversions over ten input levels within ±0.4 V differential and codes 0, 2, 4 and 7. It checks the state during reset (rs high, re and rl low), including before the first clock edge, so a synchronous reset fails, and until the first clock edge after release. After release exactly one request must be high in every slot, no two requests may be high together at any change, the phases must follow S, E, L with 2, 3 and 3 slots, and every conversion must last 8 slots. Every model output must lie within 0.64 mV (0.08 % of the 0.8 V full-scale output) of twice its level. The reset test (rtl/seclift_seq_reset_tb.sv) starts with every register unknown, holds rst_n low for four clocks with the clock running, releases it and counts the outputs that are X or Z at every clock edge over four conversions. In the clean-clone CI run of this release the bench made 1544 checks with no failure, and the reset test found no unknown output in 384 samples.
 
 ## 13 Sequencer flow
 
