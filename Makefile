@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build seq layout layout-png test signoff bench crossings mismatch scans linearity clean
+.PHONY: all build seq layout layout-png test signoff bench crossings mismatch scans linearity branches clean
 
 all: build
 
@@ -83,6 +83,13 @@ crossings: build
 	        --samples 0 --out build/crossings/$$bench \
 	        | tee build/crossings/$$bench.log || exit 1; \
 	done
+
+# Least NMOS cascode current in E on the schematic OTA, whose devices have
+# names, at the slow corner's two temperature ends
+branches: build
+	mkdir -p build/branches
+	$(SIGNOFF) sim benches/schematic.toml branches --corner slow --schematic \
+	    --samples 0 --at temp=-40,125 --out build/branches/run | tee build/branches/branches.log
 
 # Code scans at typical with the trim point at each supply
 scans: build

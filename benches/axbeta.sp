@@ -30,7 +30,7 @@ Vcm    vcm   0     {vdd/2}
 Iref   vddb  ibias 10u
 Rshunt vddb  ibias 10Meg
 
-Xbias  ibias vbn vbp vcn vcp vcmb vcmi vddb 0 seclift_bias
+Xbias  ibias 0 vbn vbp vcn vcp vcmb vcmi vddb 0 seclift_bias
 
 *------------------------------------------------------------------------------
 * OTA and drive

@@ -43,7 +43,7 @@ vt0    t0    0     0
 * Core, OTA and the probes between them
 *------------------------------------------------------------------------------
 
-xcore  vinp vinn voutp voutn vcm ibias t2 t1 t0
+xcore  vinp vinn voutp voutn vcm ibias 0 t2 t1 t0
 +      ps psb pse pseb pe peb pl plb pa pab
 +      inp inn rp rn xp xn cmc vbn vbp vcn vcp vdd 0 seclift_core
 xota   inp inn fp fn xp xn cmc vbn vbp vcn vcp vdd 0 seclift_ota

@@ -68,33 +68,51 @@ def marked_lines(text, mark):
 
 
 def bench_result(text):
-    """Checks and failures of the self-checking bench, one FAIL line each."""
-    fields = parse_summary(text, ["checks", "failures"])
+    """Checks, failures and power-downs of the self-checking bench, one FAIL
+    line a failure."""
+    fields = parse_summary(text, ["checks", "failures", "power_downs"])
     checks, failures = fields["checks"], fields["failures"]
     if checks == 0:
         raise LogicBenchError("the bench made no checks")
     if failures > checks:
         raise LogicBenchError(f"{failures} failures out of {checks} checks")
+    if fields["power_downs"] == 0:
+        raise LogicBenchError("the bench never asserted pd")
     listed = len(marked_lines(text, "FAIL "))
     if listed != failures:
         raise LogicBenchError(f"{failures} failures counted, {listed} listed")
-    return checks, failures
+    return checks, failures, fields["power_downs"]
+
+
+def reset_case(fields, text, case, prefix):
+    """Samples and unknown outputs of one case of the reset test."""
+    samples, unknowns = fields[prefix + "samples"], fields[prefix + "unknowns"]
+    if fields[prefix + "start_unknowns"] == 0:
+        raise LogicBenchError(f"the {case} case did not start from an unknown state")
+    if samples == 0:
+        raise LogicBenchError(f"the {case} case took no samples")
+    if unknowns > samples:
+        raise LogicBenchError(f"{case}: {unknowns} unknowns out of {samples} samples")
+    listed = len(marked_lines(text, f"UNKNOWN {case} "))
+    if listed != unknowns:
+        raise LogicBenchError(f"{case}: {unknowns} unknowns counted, {listed} listed")
+    return samples, unknowns
 
 
 def reset_result(text):
-    """Samples and unknown outputs of the reset test, one UNKNOWN line each."""
-    fields = parse_summary(text, ["start_unknowns", "samples", "unknowns"])
-    samples, unknowns = fields["samples"], fields["unknowns"]
-    if fields["start_unknowns"] == 0:
-        raise LogicBenchError("the reset test did not start from an unknown state")
-    if samples == 0:
-        raise LogicBenchError("the reset test took no samples")
-    if unknowns > samples:
-        raise LogicBenchError(f"{unknowns} unknowns out of {samples} samples")
+    """Samples and unknown outputs of the reset test, after rst_n and after
+    pd, one UNKNOWN line each."""
+    cases = {"rst_n": "", "pd": "pd_"}
+    keys = [prefix + key for prefix in cases.values()
+            for key in ("start_unknowns", "samples", "unknowns")]
+    fields = parse_summary(text, keys)
+    result = ()
+    for case, prefix in cases.items():
+        result += reset_case(fields, text, case, prefix)
     listed = len(marked_lines(text, "UNKNOWN "))
-    if listed != unknowns:
-        raise LogicBenchError(f"{unknowns} unknowns counted, {listed} listed")
-    return samples, unknowns
+    if listed != result[1] + result[3]:
+        raise LogicBenchError(f"{listed} UNKNOWN lines for {result[1] + result[3]} unknowns")
+    return result
 
 
 def totals(results):
@@ -164,12 +182,17 @@ def main():
         echo(view, text, "UNKNOWN ")
         reset_results.append(reset_result(text))
 
-    checks, failures = totals(bench_results)
-    samples, unknowns = totals(reset_results)
+    checks, failures, power_downs = totals(bench_results)
+    samples, unknowns, pd_samples, pd_unknowns = totals(reset_results)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
-    print(f"reset_samples = {samples}")
-    print(f"reset_unknowns = {unknowns}")
+    print(f"power_downs = {power_downs}")
+    print(f"reset_samples = {samples + pd_samples}")
+    print(f"reset_unknowns = {unknowns + pd_unknowns}")
+    print(f"rst_n_samples = {samples}")
+    print(f"rst_n_unknowns = {unknowns}")
+    print(f"pd_samples = {pd_samples}")
+    print(f"pd_unknowns = {pd_unknowns}")
 
 
 if __name__ == "__main__":

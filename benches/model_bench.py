@@ -42,10 +42,15 @@ _FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # Block runs
 #------------------------------------------------------------------------------
 
+# The stage file holds only the parent and the core's wiring, which the
+# corner's netlist of leaf cells does not carry
+PARENT = "spice/seclift_stage.spice"
+
+
 def deck_text(path, root, params=None):
     """A bench deck with the corner's header and netlist in place of its
-    cells, its project includes made absolute, and its .param lines
-    overridden where asked."""
+    cells, its project includes and the parent made absolute, and its .param
+    lines overridden where asked."""
     with open(os.path.join(root, path), encoding="utf-8") as handle:
         lines = handle.read().splitlines()
     body = []
@@ -53,7 +58,7 @@ def deck_text(path, root, params=None):
         lowered = line.strip().lower()
         if lowered.startswith(".include"):
             target = line.split()[1].strip("\"'")
-            if target.startswith(("benches/", "build/")):
+            if target.startswith(("benches/", "build/")) or target == PARENT:
                 body.append(f".include {root}/{target}")
             continue
         name = lowered.split("=")[0].split()[-1] if lowered.startswith(".param") else None

@@ -19,7 +19,7 @@ Rcm    vcms  vcm   50
 Iref   vddb  ibias 10u
 Rshunt vddb  ibias 10Meg
 
-Xbias  ibias vbn vbp vcn vcp vcmb vcmi vddb 0 seclift_bias
+Xbias  ibias 0 vbn vbp vcn vcp vcmb vcmi vddb 0 seclift_bias
 
 * cmc is held at the level that axbeta finds for the output common mode at
 * vcm, and the model bench sets it, so the CMFB is left out

@@ -33,3 +33,7 @@ rclk   clks  clk   50
 * settles over about five conversions at ss (design notes, section 10).
 vrst   rsts  0     pwl(0 0 180n 0 180.1n {vdd})
 rrst   rsts  rst_n 50
+
+* Power-down held low
+vpd    pds   0     0
+rpd    pds   pd    50

@@ -6,7 +6,7 @@
 * Device under test
 *------------------------------------------------------------------------------
 
-xdut   vinp vinn voutp voutn vcm ibias clk rst_n t2 t1 t0 pa pab pae paeb
+xdut   vinp vinn voutp voutn vcm ibias clk rst_n pd t2 t1 t0 pa pab pae paeb
 +      vdd 0 seclift_stage
 
 *------------------------------------------------------------------------------

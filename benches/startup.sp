@@ -29,6 +29,8 @@ vclk   clks  0     pulse(0 {vdd} 1.00625u 0.1n 0.1n 6.15n 12.5n)
 rclk   clks  clk   50
 vrst   rsts  0     pwl(0 0 1.03u 0 1.0301u {vdd})
 rrst   rsts  rst_n 50
+vpd    pds   0     0
+rpd    pds   pd    50
 
 vt2    t2s   0     pwl(0 0 1u {vdd})
 rt2    t2s   t2    1k

@@ -30,6 +30,10 @@ NUM_CORES = 2
 # A slack this large means that no path was constrained
 SLACK_LIMIT_NS = 1e6
 
+# Inputs released in the clock domain, and the register pins that time them
+RELEASE_PORTS = ("rst_n", "pd")
+ASYNC_PINS = ("RESET_B", "SET_B")
+
 
 #------------------------------------------------------------------------------
 # Report parsing
@@ -100,6 +104,41 @@ def worst_slack(text, path_delay):
     if not math.isfinite(slack) or abs(slack) > SLACK_LIMIT_NS:
         raise MeasurementError(f"worst {path_delay} slack is {values[0]}, no path timed")
     return slack
+
+
+def release_slacks(text):
+    """Recovery (max) and removal (min) slack of each released input, from
+    the 'release slack PORT max|min SLACK PIN' lines of one session. Each
+    must end at an asynchronous set or reset pin."""
+    slacks = {}
+    pattern = r"^release slack (\S+) (max|min) (\S+) (\S+)\s*$"
+    for port, delay, value, pin in re.findall(pattern, text, re.MULTILINE):
+        if (port, delay) in slacks:
+            raise MeasurementError(f"{port} has two {delay} release slacks")
+        if pin.rsplit("/", 1)[-1] not in ASYNC_PINS:
+            raise MeasurementError(f"{port} is timed at {pin}, not at a set or reset pin")
+        try:
+            slack = float(value)
+        except ValueError:
+            raise MeasurementError(f"{port} {delay} release slack reads {value!r}") from None
+        if not math.isfinite(slack) or abs(slack) > SLACK_LIMIT_NS:
+            raise MeasurementError(f"{port} {delay} release slack is {value}, no path timed")
+        slacks[(port, delay)] = slack
+    for port in RELEASE_PORTS:
+        for delay in ("max", "min"):
+            if (port, delay) not in slacks:
+                raise MeasurementError(f"no {delay} release slack for {port}")
+    return slacks
+
+
+def worst_release(texts):
+    """Worst recovery and removal slack of each released input over the
+    corners, as {(port, 'max'|'min'): slack}."""
+    worst_slacks = {}
+    for text in texts.values():
+        for key, slack in release_slacks(text).items():
+            worst_slacks[key] = min(slack, worst_slacks.get(key, slack))
+    return worst_slacks
 
 
 def corner_slacks(texts):
@@ -203,6 +242,7 @@ def main():
              str(TIMING_TCL)], log, run_dir, corner_env)
         texts[corner] = read(log)
     setup, hold, worst_setup, worst_hold = corner_slacks(texts)
+    release = worst_release(texts)
 
     # Flow's own figures
     try:
@@ -224,6 +264,9 @@ def main():
     for corner in corners:
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+    for port in RELEASE_PORTS:
+        print(f"{port}_recovery_slack_ns = {release[(port, 'max')]:.4f}")
+        print(f"{port}_removal_slack_ns = {release[(port, 'min')]:.4f}")
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.2f}")
     print(f"flow_setup_slack_ns = {flow_metric(metrics, 'finish__timing__setup__ws'):.4f}")

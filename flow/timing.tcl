@@ -39,3 +39,18 @@ report_checks -path_delay max -fields {slew cap} -digits 4
 report_checks -path_delay min -fields {slew cap} -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Release of rst_n and pd, timed as recovery and removal at the registers'
+# asynchronous pins. The path objects are read before any other report,
+# because a report between them leaves them stale.
+foreach port {rst_n pd} {
+    foreach delay {max min} {
+        set path [lindex [find_timing_paths -from [get_ports $port] -path_delay $delay] 0]
+        if {$path eq ""} {
+            puts "no $delay path from $port"
+            exit 1
+        }
+        set pin [get_full_name [get_property $path endpoint]]
+        puts "release slack $port $delay [format %.4f [get_property $path slack]] $pin"
+    }
+}

@@ -22,6 +22,7 @@ module seclift_model_tb;
     seclift_seq sequencer (
         .clk   (clk),
         .rst_n (rst_n),
+        .pd    (1'b0),
         .rs    (rs),
         .re    (re),
         .rl    (rl)

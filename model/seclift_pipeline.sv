@@ -25,6 +25,7 @@ module seclift_pipeline (
     seclift_seq sequencer (
         .clk   (clk),
         .rst_n (rst_n),
+        .pd    (1'b0),
         .rs    (rs),
         .re    (re),
         .rl    (rl)

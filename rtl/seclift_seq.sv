@@ -5,10 +5,22 @@
 module seclift_seq (
     input  logic clk,
     input  logic rst_n,
+    input  logic pd,
     output logic rs,
     output logic re,
     output logic rl
 );
+
+    // -------------------------------------------------------------------------
+    // Reset and power-down
+    // -------------------------------------------------------------------------
+
+    // Power-down holds the sequencer in reset, so the phases rest in S. Its
+    // release is timed as rst_n's, synchronous to clk, because a synchroniser
+    // would keep flip-flops clocked while the stage is down.
+    logic run_n;
+
+    assign run_n = rst_n & ~pd;
 
     // -------------------------------------------------------------------------
     // Slot counter
@@ -21,8 +33,8 @@ module seclift_seq (
 
     // Reset is asynchronous, so S is held from power-up on, before the clock
     // runs, and the summing nodes follow vcmi through the supply ramp.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) slot <= 3'd0;
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) slot <= 3'd0;
         else        slot <= slot_next;
     end
 
@@ -32,8 +44,8 @@ module seclift_seq (
 
     // The next slot is decoded into the registers, so the phase outputs are
     // flip-flop outputs and never glitch.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             rs <= 1'b1;
             re <= 1'b0;
             rl <= 1'b0;

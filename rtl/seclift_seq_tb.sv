@@ -12,6 +12,11 @@ module seclift_seq_tb;
 
     localparam real HALF_PERIOD      = 6.25;
     localparam int  RESET_CLOCKS     = 4;
+    localparam int  PD_CLOCKS        = 4;
+    localparam int  STOP_CHECKS      = 8;
+    localparam int  POWER_DOWNS      = 2;
+    localparam int  CUT_E_AFTER      = 13;
+    localparam int  CUT_L_AFTER      = 26;
     localparam int  S_SLOTS          = 2;
     localparam int  E_SLOTS          = 3;
     localparam int  L_SLOTS          = 3;
@@ -25,8 +30,10 @@ module seclift_seq_tb;
     localparam int  CODE_COUNT       = 4;
     localparam int  CONVERSIONS      = LEVEL_COUNT * CODE_COUNT;
 
-    // Slots to the last result, and a margin, before the watchdog ends the run
-    localparam int  WATCHDOG_CLOCKS  = RESET_CLOCKS + (CONVERSIONS + 2) * CONVERSION_SLOTS;
+    // Slots to the last result, and a margin, before the watchdog ends the run.
+    // Each power-down costs its own clocks and the conversion it cuts.
+    localparam int  WATCHDOG_CLOCKS  = RESET_CLOCKS + (CONVERSIONS + 2) * CONVERSION_SLOTS
+                                       + POWER_DOWNS * (PD_CLOCKS + STOP_CHECKS + 2 * CONVERSION_SLOTS);
 
     real        levels [LEVEL_COUNT] = '{0.4, -0.4, 0.2, -0.2, 0.0, 0.3, -0.1, 0.05, -0.35, 0.37};
     logic [2:0] codes  [CODE_COUNT]  = '{3'd0, 3'd2, 3'd4, 3'd7};
@@ -36,7 +43,9 @@ module seclift_seq_tb;
     // -------------------------------------------------------------------------
 
     logic       clk = 1'b0;
+    logic       clock_running = 1'b1;
     logic       rst_n;
+    logic       pd = 1'b0;
     logic       rs, re, rl;
     logic [2:0] code;
     real        vin;
@@ -47,6 +56,7 @@ module seclift_seq_tb;
     seclift_seq dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .pd    (pd),
         .rs    (rs),
         .re    (re),
         .rl    (rl)
@@ -63,7 +73,8 @@ module seclift_seq_tb;
         .valid (valid)
     );
 
-    always #(HALF_PERIOD) clk = ~clk;
+    // A stopped clock rests low, and restarts on the same grid
+    always #(HALF_PERIOD) clk = clock_running ? ~clk : 1'b0;
 
     // -------------------------------------------------------------------------
     // Check bookkeeping
@@ -110,7 +121,7 @@ module seclift_seq_tb;
         end
 
         #2.0 rst_n = 1'b1;
-        released = 1'b1;
+        restart_tracking();
         #1.5 check_reset_state("reset released, before the next edge");
         @(posedge clk);
         check_reset_state("reset released, at the first rising edge");
@@ -186,7 +197,7 @@ module seclift_seq_tb;
 
             if (phase_run == PHASE_NONE) begin
                 check(phase == PHASE_S,
-                      $sformatf("first slot after reset: %s, expected S", phases(rs, re, rl)));
+                      $sformatf("first slot after release: %s, expected S", phases(rs, re, rl)));
                 phase_run = phase;
                 run_slots = 1;
             end else if (phase == phase_run) begin
@@ -216,6 +227,39 @@ module seclift_seq_tb;
 
             slot_index++;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // First conversion after a release
+    // -------------------------------------------------------------------------
+
+    // After a release the slot counter must start from slot 0, so E begins
+    // at exactly the S_SLOTS-th rising edge
+    bit awaiting_e    = 1'b0;
+    int release_edges = 0;
+
+    task automatic restart_tracking();
+        phase_run     = PHASE_NONE;
+        first_run     = 1'b1;
+        last_s_start  = -1;
+        release_edges = 0;
+        awaiting_e    = 1'b1;
+        released      = 1'b1;
+    endtask
+
+    always @(posedge clk) if (awaiting_e) begin
+        release_edges++;
+        if (release_edges > S_SLOTS) begin
+            check(1'b0, $sformatf("no E by rising edge %0d after release", release_edges));
+            awaiting_e = 1'b0;
+        end
+    end
+
+    always @(posedge re) if (awaiting_e) begin
+        check(release_edges == S_SLOTS,
+              $sformatf("first E after release began at rising edge %0d, expected %0d",
+                        release_edges, S_SLOTS));
+        awaiting_e = 1'b0;
     end
 
     // -------------------------------------------------------------------------
@@ -261,24 +305,86 @@ module seclift_seq_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Power-down
+    // -------------------------------------------------------------------------
+
+    int power_downs = 0;
+
+    // pd is asserted and released between clock edges, and the state is
+    // checked before the next edge, so a synchronous power-down fails. The
+    // ADC may stop the clock while pd is high, so the second power-down
+    // stops it low and releases pd before it runs again.
+    task automatic power_down(input int running_clocks, input bit stop_clock);
+        #2.0;
+        released = 1'b0;
+        pd       = 1'b1;
+        power_downs++;
+        #1.5 check_reset_state("power-down asserted, before a clock edge");
+
+        repeat (running_clocks) begin
+            @(posedge clk);
+            #1.5 check_reset_state("power-down held, after a rising edge");
+            @(negedge clk);
+            check_reset_state("power-down held, at a falling edge");
+        end
+
+        if (stop_clock) begin
+            clock_running = 1'b0;
+            repeat (STOP_CHECKS)
+                #(HALF_PERIOD) check_reset_state("power-down held, clock stopped");
+            #2.0 pd = 1'b0;
+            restart_tracking();
+            #1.5 check_reset_state("power-down released, clock stopped");
+            #(HALF_PERIOD) check_reset_state("power-down released, clock stopped");
+            clock_running = 1'b1;
+        end else begin
+            #2.0 pd = 1'b0;
+            restart_tracking();
+            #1.5 check_reset_state("power-down released, before the next edge");
+        end
+
+        @(posedge clk);
+        check_reset_state("power-down released, at the first rising edge");
+    endtask
+
+    // One power-down cuts an E with the clock running, the other an L with
+    // the clock stopped. The conversion cut gives no result, and the model's
+    // output after the release is checked as after reset.
+    initial begin
+        wait (results == CUT_E_AFTER);
+        @(posedge re);
+        @(negedge clk);
+        power_down(PD_CLOCKS, 1'b0);
+
+        wait (results == CUT_L_AFTER);
+        @(posedge rl);
+        @(negedge clk);
+        power_down(1, 1'b1);
+    end
+
+    // -------------------------------------------------------------------------
     // End of run
     // -------------------------------------------------------------------------
 
     initial begin
         wait (results == CONVERSIONS);
         #(4 * HALF_PERIOD);
+        check(power_downs == POWER_DOWNS,
+              $sformatf("%0d power-downs, expected %0d", power_downs, POWER_DOWNS));
         $display("worst output error %0.4f mV", worst_error * 1e3);
-        $display("SUMMARY checks=%0d failures=%0d", checks, failures);
+        $display("SUMMARY checks=%0d failures=%0d power_downs=%0d", checks, failures, power_downs);
         $finish;
     end
 
-    // Too few results by the last slot: the run is closed with what it has
+    // Too few results by the last slot: the run is closed with what it has.
+    // The watchdog counts periods rather than edges, so a clock that never
+    // restarts ends the run too.
     initial begin
-        repeat (WATCHDOG_CLOCKS) @(posedge clk);
-        check(1'b0, $sformatf("%0d results from the model by clock %0d, expected %0d",
+        repeat (WATCHDOG_CLOCKS) #(2.0 * HALF_PERIOD);
+        check(1'b0, $sformatf("%0d results from the model by period %0d, expected %0d",
                               results, WATCHDOG_CLOCKS, CONVERSIONS));
         $display("worst output error %0.4f mV", worst_error * 1e3);
-        $display("SUMMARY checks=%0d failures=%0d", checks, failures);
+        $display("SUMMARY checks=%0d failures=%0d power_downs=%0d", checks, failures, power_downs);
         $finish;
     end
 

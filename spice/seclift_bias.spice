@@ -6,7 +6,7 @@
 * to vss. Every branch mirrors it directly or through vbp, so no loop is
 * self-biased and no start-up path is needed.
 
-.subckt seclift_bias ibias vbn vbp vcn vcp vcmb vcmi vdd vss
+.subckt seclift_bias ibias pd vbn vbp vcn vcp vcmb vcmi vdd vss
 
 *------------------------------------------------------------------------------
 * Reference and n mirrors
@@ -105,5 +105,54 @@ CWCP  vcp   vss 5f
 CWCN  vcn   vss 5f
 CWMB  vcmb  vss 3f
 CWMI  vcmi  vss 3f
+
+*------------------------------------------------------------------------------
+* Power-down clamps (pd)
+*------------------------------------------------------------------------------
+
+* Each line goes to the rail that turns its devices off. vcmi goes to vdd,
+* because at vss its diode would conduct with the whole supply across it.
+* The reference gate is clamped rather than the ibias pin blocked, because
+* a blocked current source breaks a blocker's drain down or returns through
+* its n-well. The bench current is off while pd is high, so a clamp only
+* holds its line and fights no branch. Every device is the narrowest at a
+* long channel, to leak little with pd low, since entry into power-down is
+* not timed.
+XPI   pdb   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pd complement, three clamp gates
+XNI   pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ pd complement, three clamp gates
+
+XNR   ibias pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reference gate, 0.12 pF
+XNB   vbn   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sink gates, 0.5 pF
+XNC   vcn   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ n cascode gates, 0.3 pF
+XNM   vcmb  pd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1 pF and the cmc sinks in S
+XPB   vbp   pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ tail and load gates, 2.2 pF
+XPC   vcp   pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ p cascode gates, 0.8 pF
+XPM   vcmi  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ summing nodes in S, 4.5 pF
+
+CWPD  pd    vss 3f
+CWPB  pdb   vss 3f
+
+*------------------------------------------------------------------------------
+* Wake-up sink (vcmi)
+*------------------------------------------------------------------------------
+
+* In power-down the summing nodes rest at vdd with vcmi. After pd falls,
+* XR3's 30 uA alone brings them down only while S lasts, about 0.15 V a
+* conversion at ss, -40 C with S in two slots and half that in one, so the
+* wake-up took 0.79 us and over 1 us. XWD, one finger of the vcmi diode,
+* carries 10 uA at vcmi's level against the 2 uA of XWS, so wd stays high.
+* With vcmi 0.26 to 0.39 V above its level over the corners, XWD falls
+* under XWS, wd drops and XWK sinks 0.3 to 0.7 mA until vcmi is back under
+* that point. The pse kick of 0.17 V leaves wd above 1.5 V. XWP holds wd
+* high while pd is high, since XWS is off then and vcmi at vdd.
+XWD   wd    vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.44 as=0.44 pd=3.88 ps=3.88  $ one vcmi diode finger, 10 uA at vcmi's level
+XWS   wd    ibias vss  vss  sky130_fd_pr__nfet_01v8 w=0.48 l=1    ad=0.14 as=0.14 pd=1.54 ps=1.54  $ 2 uA, a fifth of the reference
+XWP   wd    pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
+XWIP  wk    wd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
+XWIN  wk    wd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
+XWK   vcmi  wk    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 mA at ss, 4.5 pF by 0.8 V a slot of S
+
+CWWD  wd    vss 2f
+CWWK  wk    vss 2f
 
 .ends seclift_bias

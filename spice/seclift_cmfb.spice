@@ -8,7 +8,9 @@
 * Sense capacitors
 *------------------------------------------------------------------------------
 
-XCSP  outp cmc  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 40 fF, under the 50 fF load limit
+* In E and L each OTA output carries its 40 fF sense cap and, through the
+* sharing switch, its 80 fF refresh cap, so 120 fF of CMFB in all.
+XCSP  outp cmc  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 40 fF, a third of the output's CMFB load
 XCSN  outn cmc  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 40 fF
 
 *------------------------------------------------------------------------------
@@ -59,7 +61,7 @@ XA4P  rbn  pab  cmc  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 * no settling of cmc.
 XRP   outp vcm  ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ takes the OTA's common-mode error current
 XRN   outn vcm  ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ takes the OTA's common-mode error current
-XRC   cmc  vcmb ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ 0.1 pF of gate on cmc settles in 1 ns
+XRC   cmc  vcmb ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ about 0.39 pF of sink gates on cmc, 1.4 ns at slow
 
 *------------------------------------------------------------------------------
 * Wire load estimates

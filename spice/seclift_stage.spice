@@ -6,20 +6,20 @@
 * core, so that benches can hold the phases static and open the loop at the
 * OTA pins.
 
-.subckt seclift_stage vinp vinn voutp voutn vcm ibias clk rst_n t2 t1 t0
+.subckt seclift_stage vinp vinn voutp voutn vcm ibias clk rst_n pd t2 t1 t0
 + pa pab pae paeb vdd vss
 
-xseq   clk rst_n rs re rl vdd vss seclift_seq
+xseq   clk rst_n pd rs re rl vdd vss seclift_seq
 xclk   rs re rl ps psb pse pseb pe peb pl plb pa pab pae paeb vdd vss
 +      seclift_clkgen
 xota   inp inn oap oan xp xn cmc vbn vbp vcn vcp vdd vss seclift_ota
-xcore  vinp vinn voutp voutn vcm ibias t2 t1 t0
+xcore  vinp vinn voutp voutn vcm ibias pd t2 t1 t0
 +      ps psb pse pseb pe peb pl plb pa pab
 +      inp inn oap oan xp xn cmc vbn vbp vcn vcp vdd vss seclift_core
 
 .ends seclift_stage
 
-.subckt seclift_core vinp vinn voutp voutn vcm ibias t2 t1 t0
+.subckt seclift_core vinp vinn voutp voutn vcm ibias pd t2 t1 t0
 + ps psb pse pseb pe peb pl plb pa pab
 + inp inn oap oan xp xn cmc vbn vbp vcn vcp vdd vss
 
@@ -27,7 +27,7 @@ xcore  vinp vinn voutp voutn vcm ibias t2 t1 t0
 * Bias and common mode
 *------------------------------------------------------------------------------
 
-xbias  ibias vbn vbp vcn vcp vcmb vcmi vdd vss seclift_bias
+xbias  ibias pd vbn vbp vcn vcp vcmb vcmi vdd vss seclift_bias
 xcmfb  oap oan cmc vcm vcmb ps psb pa pab vdd vss seclift_cmfb
 
 *------------------------------------------------------------------------------

@@ -208,3 +208,64 @@ def test_flow_metric():
     for key in ("flag", "text", "absent"):
         with pytest.raises(MeasurementError):
             flow.flow_metric(metrics, key)
+
+#------------------------------------------------------------------------------
+# Release of rst_n and pd
+#------------------------------------------------------------------------------
+
+RELEASE_SLOW = """\
+release slack rst_n max 9.5814 rs$_DFF_PN1_/SET_B
+release slack rst_n min 2.0319 slot[2]$_DFF_PN0_/RESET_B
+release slack pd max 9.6066 rs$_DFF_PN1_/SET_B
+release slack pd min 2.0091 slot[2]$_DFF_PN0_/RESET_B
+"""
+
+RELEASE_FAST = """\
+release slack rst_n max 9.8253 rs$_DFF_PN1_/SET_B
+release slack rst_n min 2.3017 slot[2]$_DFF_PN0_/RESET_B
+release slack pd max 9.8316 rs$_DFF_PN1_/SET_B
+release slack pd min 1.9960 slot[2]$_DFF_PN0_/RESET_B
+"""
+
+
+def test_release_slacks():
+    slacks = flow.release_slacks(TIMING_LOG + RELEASE_SLOW)
+    assert slacks[("pd", "max")] == pytest.approx(9.6066, abs=1e-9)
+    assert slacks[("pd", "min")] == pytest.approx(2.0091, abs=1e-9)
+    assert slacks[("rst_n", "max")] == pytest.approx(9.5814, abs=1e-9)
+    assert slacks[("rst_n", "min")] == pytest.approx(2.0319, abs=1e-9)
+
+
+def test_release_worst_over_corners_either_order():
+    for texts in ({"slow": RELEASE_SLOW, "fast": RELEASE_FAST},
+                  {"fast": RELEASE_FAST, "slow": RELEASE_SLOW}):
+        worst = flow.worst_release(texts)
+        assert worst[("pd", "max")] == pytest.approx(9.6066, abs=1e-9)
+        assert worst[("pd", "min")] == pytest.approx(1.9960, abs=1e-9)
+        assert worst[("rst_n", "min")] == pytest.approx(2.0319, abs=1e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "release slack pd min 2.0091 slot[2]$_DFF_PN0_/RESET_B\n",
+    "release slack pd max 9.6066 rs$_DFF_PN1_/SET_B\n",
+])
+def test_release_missing_for_pd(line):
+    with pytest.raises(MeasurementError, match="pd"):
+        flow.release_slacks(RELEASE_SLOW.replace(line, ""))
+
+
+def test_release_timed_at_a_data_pin():
+    text = RELEASE_SLOW.replace("slot[2]$_DFF_PN0_/RESET_B\n", "slot[2]$_DFF_PN0_/D\n", 1)
+    with pytest.raises(MeasurementError, match="reset"):
+        flow.release_slacks(text)
+
+
+def test_release_given_twice():
+    with pytest.raises(MeasurementError):
+        flow.release_slacks(RELEASE_SLOW + "release slack pd min 3.0 slot[1]$_DFF_PN0_/RESET_B\n")
+
+
+@pytest.mark.parametrize("value", ["INF", "1e+30", "nan", "2.0ns"])
+def test_release_without_path(value):
+    with pytest.raises(MeasurementError):
+        flow.release_slacks(RELEASE_SLOW.replace("2.0091", value))

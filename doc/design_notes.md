@@ -97,7 +97,7 @@ The E residual, what E leaves unsettled at its end, is 0.02 % or less at typical
 
 The residual grows with the code, because C_ch loads E twice, and at 125 °C, because the OTA's GBW in the amplify configuration falls from 118 to 95 MHz at typical, and to 84 MHz at slow, at the same current (section 2.1). Its share at the output was measured at slow and 125 °C on the extracted core. The trim bench's sequence was run in a Python session on the netlist and header of the whole run, once at 80 MHz and once with every slot doubled (40 MHz), which leaves 0.0002 % in E. At this release's code 1 the held error moved from −0.0298 % at 40 MHz to −0.0279 % at 80 MHz, so 0.0019 % of the 0.049 % residual, about 0.04 of it, reaches the output. On the core before the bus order and reset changes of sections 2.3 and 10, at code 2, the same runs gave −0.0219 % and −0.0114 %: 0.0105 % of a 0.097 % residual, about 0.11. The runs at typical and 27 °C of section 2.2 give the same order (0.0015 % at code 0 and −0.0016 % at code 7, of opposite signs, since the part carried by C_ch changes sign across the range). The plan's estimate C_ch(A_x − g_m1/g_mc)β/C_LS gives about 1 for this case, ten times the measurement, so it is no bound. The held error after trim on the extracted core, which contains this share, is within 0.028 % at every corner and temperature (section 2.4), inside both the 0.08 % row and the 0.04 % stretch row. This is the second alternative of design review D4.
 
-The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Three attempts at it were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
+The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Section 2.7 names the cause at slow, −40 °C and records three further attempts from this release. The first three attempts were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
 
 | Attempt | E residual (%) | Cost |
 |---|---|---|
@@ -106,6 +106,29 @@ The project row e_residual_corners, 0.02 % at every corner and temperature at mi
 | Pair doubled in width and C_LS at 0.75 pF (previous release, typical, 27 °C, code 4, extracted) | halved (0.0082 against 0.017) | a larger C_IN lowers β, and the range moved |
 
 None reaches 0.02 % at mid code, where the extracted core leaves 0.27 % at slow, 125 °C. By the attempts, that needs well over the 14 % of extra tail current that the power margin cannot give. A tail current that rises with temperature would give it without more power at 27 °C, where the power row is judged, but the bias block takes a fixed bench current, and that change is not made here.
+
+### 2.7 E at every corner
+
+The runs below are the stage bench at mid code on the extracted core (`signoff sim signoff/seclift.toml stage --corner CORNER --at temp=T`, on this release's tree or on copies of it where a change was tried), each read at the end of E as the E residual row reads it.
+
+At slow, −40 °C the OTA's GBW in the amplify configuration is higher than at typical, 27 °C (123 against 118 MHz), yet E leaves 0.038 % against 0.016 %. The cause is headroom at the ends of the swing, not bandwidth. The ±0.4 V levels leave 0.038 % and the ±0.2 V levels 0.0135 %, and the same corner and temperature at 1.8 V instead of 1.62 V leave 0.0115 %. At 1.62 V each output swings from 0.41 V to 1.21 V, and at the end of E at +0.4 V the schematic OTA's stacks sit at the edge of saturation: the low side's NMOS cascode has 0.094 V against a vdsat of 0.087 V, and the high side's PMOS load 0.208 V against 0.151 V (`--schematic`, device operating points). The large step's last millivolts then settle on the high side with a slower tail than the small-signal loop. Lowering the folding nodes by 0.11 V (the vcn triode device at 0.84 µm instead of 0.42 µm) gave the cascode room but took it from the sinks, and the residual rose to 0.048 %. The slow corner also leaves 0.088 % at 27 °C, so at 125 °C headroom and the lower GBW add up. There the triode reference's drop grows with the falling mobility, the folding nodes rise to 0.37 to 0.45 V, and the low side's NMOS cascode is left with 0.055 V.
+
+Three further attempts were made, each on a copy of this release's tree. Their figures are given in the table below, in %, with the present design for comparison. A blank was not run for that design.
+
+| Design | E residual at slow, −40 °C | at slow, 125 °C | at typical, 125 °C | Trim at the slow point, codes 0 and 7 | Held after trim at slow, 125 °C | Power at typical |
+|---|---|---|---|---|---|---|
+| Present (S two slots, E three) | 0.038 | 0.273 | 0.089 | −0.0010, +0.0080 | −0.0279 | 2.092 mW |
+| 1: E four slots, S one, top-plate switch 16 µm | 0.00097 | 0.0306 | 0.0051 | +0.0042, +0.0138 (with the share of 3) | | 2.092 mW |
+| 2: as 1, with the vcp triode device at 4.5 µm and the vcn one at 0.84 µm | 0.0011 | 0.0204 | | code 4 at typical moved from −0.0016 to −0.0091 | | 2.108 mW |
+| 3: as 1, with the top-plate switch at 8 µm, a reset switch on a half-slot phase, and a bias share rising above 27 °C | | 0.0146 | | −0.0008, +0.0126 | −0.0546 | 2.109 mW |
+
+Attempt 1 gives E a fourth slot of 12.5 ns, taken from S, in the sequencer's decode. E then settles at every corner except slow, 125 °C. With the top-plate switch at its 8 µm, the summing nodes did not recover from the bottom plates' kick within the single slot of S at slow, 125 °C. They kept 0.3 mV of the previous output when pse opened, and the gain read 0.056 % low there. A 16 µm switch cures that, but its channel charge splits between vcmi and the summing node in a ratio that follows the input switches' R_on, so it moves the gain with process. At the slow corner's trim point code 0 read +0.0042 %, so the code range no longer brackets zero there, which the locked bracket row forbids. Switches of 10 and 12 µm, and pfets of 36 to 72 µm to cancel the nfet's charge, moved the slow and typical balances apart. With 16/54 µm slow's code 0 read −0.0008 % but typical's code 7 read −0.0009 % (stage bench pairs at the trim points).
+
+Attempt 2 adds headroom at hot to attempt 1, by widening the two triode devices that set the cascode levels. Slow, 125 °C comes to 0.0204 %, but the OTA's gain at 27 °C falls with it, and typical's error at code 4 moves out of the code range.
+
+Attempt 3 keeps the 8 µm top-plate switch and adds a 16/36 µm reset switch on a new phase pr. The sequencer raises pr with S and drops it at the falling clock edge inside slot 0, so it opens half a slot before the top plates sample. A bias share, a PTAT pair against a threshold that follows the reference, adds up to 13 % to the reference above a knee near 27 °C at typical. E settles to 0.0146 % at slow, 125 °C, and every bracket is positive (0.0008, 0.0047 and 0.0043 % at slow, typical and fast). The held error after trim improves at typical and fast, 125 °C (−0.0014 % and +0.0104 %), but at slow, 125 °C it doubles to −0.0546 %, past the 0.04 % stretch row. The share alone moves slow, 125 °C by −0.011 % at code 4. The trim and stage benches there disagree by 0.018 % at code 0 (−0.0546 % against −0.0367 %). Power rises by 0.017 mW, and the share's excess path, at tens of nanoamperes, would take microseconds to settle after a supply or power-down step. E exists as a row to protect the held error after trim, which this design makes worse at its worst corner, so it was not kept.
+
+None of the three is built. The row stays in signoff/pending with the present design's 0.273 % at slow, 125 °C. A fourth slot for E needs a summing-node reset whose charge does not reach the sample, and a share at hot needs its effect on the held drift trimmed out, both beyond this release.
 
 ## 3 Switch on-resistance
 
@@ -269,7 +292,7 @@ Each failure met so far is listed with its cause and fix.
 18. The E residual first read 0.064 % at typical from three samples 1 ns apart. The last 4 ns of E settle with about 4 ns, and a 10 µV kick from the clock edge 0.5 ns ahead of pe made the step ratio near 1, which read five times the tail. The samples are now 2 ns apart and end 0.6 ns ahead of pe. With 2 ns and 3 ns spacing the estimates agree within 2 %, at 0.0118 % for the design before item 16.
 19. In the signoff run ngspice wrote the saved branch currents as i(@m...[id]) rather than @m...[id], so the stage bench's post stopped on a missing vector. The raw reader now looks a device parameter up under both names.
 20. The noise bench first took the sampled noise as the .noise of the differential summing node in S, 112 µV. That node also carries the bottom plates' own noise, which the capacitors follow without any change of charge, so it is not what the top plates hold when pse opens. The bench now reads the charge on C_s and C_f over their sum through high-impedance probes, 58 µV at typical, against 61 µV for 2kT over the 2.2 pF on each summing node (noise bench, schematic, an estimate from .noise).
-21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. Most of that offset came from the vcmb replica's single 1.2 µm sink fingers, which the kit's ss and ff models shifted about 5 mV more than the OTA's fifty-finger sinks. With only those sinks redrawn at the OTA's geometry, the offset fell from ±8.7 mV to ±1.6 mV in an axbeta run. The replica also carried no share of the tail, which left about 1.6 mV of the opposite sign. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. cmc now sits within 1.8 mV of vcmb at every corner (axbeta), and the startup figure fell to 21 mV at worst (fast, 125 °C). The startup bench reads the output exactly as pae crosses mid-supply, where the next stage's switch adds a spike of 5 to 8 mV at the fast corner, so the figure is pessimistic by that much.
+21. The output common mode after power-up sat 59 mV off vcm at fast, −40 °C and 54 mV at slow, −40 °C, and it did not shrink from the second conversion to the third. The switched-capacitor CMFB passes only 0.375 of the output common mode to cmc, so the error is the offset between vcmb and the cmc level that the OTA needs, multiplied by 2.7. Most of that offset came from the vcmb replica's single 1.2 µm sink fingers, which the kit's ss and ff models shifted about 5 mV more than the OTA's fifty-finger sinks. With only those sinks redrawn at the OTA's geometry, the offset fell from ±8.7 mV to ±1.6 mV in an axbeta run. The replica also carried no share of the tail, which left about 1.6 mV of the opposite sign. It now carries the half-tail share through pair fingers on vcmi, has four fingers on each sink, and is held on 1 pF, because vcmb is sampled onto cmc just after pse kicks vcmi. cmc now sits within 1.8 mV of vcmb at every corner (axbeta), and the startup figure fell to 21 mV at worst (fast, 125 °C). The startup bench reads the output 0.3 ns before pae crosses mid-supply (seclift/startup.py, with the stage bench's EDGE_GUARD), ahead of the 5 to 8 mV spike that the next stage's switch adds at that edge at the fast corner, so the spike is not part of the figure.
 22. The trim bench opened its own ngspice session through libngspice without the kit's ngbehavior=hsa, which signoff's .spiceinit gives every deck. Multi-finger devices were read wrongly (25 mV on a four-finger PMOS diode at ss, 125 °C), the replicas missed the OTA, and every trim figure was off, by 0.05 % at the slow corner. Every library session now starts with signoff's .spiceinit lines, and tests/test_ngspice.py compares a session with a batch run under the kit's spinit.
 23. The trim bench measured code 0 in the first pair after three warm-up conversions, while the summing nodes were still settling from the operating point, where every phase is off and they sit near ground. Code 0 read up to 0.007 % low (slow corner), and the scans looked bent. The fixture now holds reset, and so S, for 180 ns, and one warm-up conversion is enough (section 4).
 24. The chosen C_ch range first kept a fixed C_0 of 0.12 pF. With the kit's settings the slow corner's balance lay at 0.18 pF, half a code above code 0, so C_0 was removed and C_u raised to 0.15 pF.
@@ -286,6 +309,13 @@ Each failure met so far is listed with its cause and fix.
 35. The model's first E step took τ over the first decade of linear settling of the OTA's transient, from 1 % to 0.1 %. At 125 °C the transient has a slow part of about 1 % that creeps over hundreds of nanoseconds after E, the 1 % to 0.1 % decade fell in it, τ read 40 to 80 ns, and the model's gain error read −0.5 to −1 % in `make linearity`. The bench now reads the end of E as the stage bench does, from three samples 2 ns apart, and the model scales that residual to other steps and E times with the local τ.
 36. At ss, 1.98 V and 125 °C (a crossing), the loop bench stopped with the output common mode 82 mV off vcm. Its last cmc sweep had one point that converged to another state after gmin stepping failed (+0.79 V of common-mode error between +0.001 V and −0.086 V), and meas took that false crossing. The output common mode moves about 0.9 V a millivolt of cmc there. When the last sweep's level misses by more than 10 mV, the bench now takes the level of the sweep before, which put the common mode within 1 mV at that crossing. The other corners never reach that branch.
 37. `make linearity` reported success once while its spectrum step had failed, because a recipe that pipes into tee takes tee's exit status. The Makefile now runs its recipes in bash with pipefail. The linearity sweep itself exits non-zero by design, since its runs print no agreement figures without the trim, so that one line tolerates it and benches/model_table.py checks that every run printed its figures.
+
+38. The clkgen bench loaded each phase line and its complement with equal estimated capacitors, 4.8 pF in all, and read the gaps on the true lines only (design review F3). On the stage's own switches the lines draw the charge of 1.53 pF in all at typical, from 15 fF on pse to 0.30 pF on psb, so psb's edge is 0.15 ns at typical and 0.18 ns at slow, not about 0.7 ns, and the gaps on the real load are 0.2 to 0.4 ns shorter than on the estimate because the edges are faster. The bench now drives the core, with the clock generator and the sequencer on supplies of their own, and reads every gap and lead on the true lines and on the complements. The model bench, which runs the clkgen deck for its S-to-E gap, rebuilt each deck with only the includes under benches/ and build/, so it now keeps the stage file, the parent of the core, as well.
+39. The clock generator's drivers were then sized to those loads to save power. A 1.4/0.42 µm pse driver moved the gain error at code 4, typical, from −0.002 % to +0.016 %, because the top-plate switch's channel charge splits between vcmi and the summing node in a ratio that follows the speed of pse's falling edge and the input switches' R_on. A smaller pe driver narrowed the slow corner's bracket from 0.0011 % to 0.0007 %, through the E residual. pse, pseb, pe and peb keep their drivers, and the other lines' drivers are sized to their loads (clkgen, stage and trim benches, typical and slow).
+40. With pd high at the fast corner the stage first drew 12.9 µA, 11.5 µA of it leakage through the clock generator's 0.15 µm pfets, which hold the low lines off with the whole supply across them, and 1.35 µA through the C_ch array's decoders. The output pfets of psb, pe, pl, pa and pae are now 0.18 µm long and a fifth wider, which leaks about a hundredth as much for the same drive. pseb's pfets stay at 0.15 µm, because its rising edge opens the top-plate switch's pfet: at 0.18 µm the gain error at code 4, typical, moved by −0.0037 % and typical's code 7 fell below zero.
+41. With the stage powered down most nodes are held by leakage alone, and KLU found no operating point by any method. The power-down bench puts a 1e14 Ω shunt on every node (.option rshunt), which adds about 0.04 nA to the supply current. A gmin of 1e-10 also converged but added 0.06 µA.
+42. The first wake-up took 0.79 µs at slow, −40 °C, set not by the bias lines, which settle within 0.25 µs, but by the summing nodes, which rest at vdd with vcmi in power-down and which XR3's 30 µA alone lowers only while S lasts, about 0.15 V a conversion. A detector (one finger of the vcmi diode against a 2 µA copy of the reference) now drives a sink of 0.3 to 0.7 mA on vcmi while vcmi is 0.26 to 0.39 V above its level, which the 0.17 V kick of pse never reaches. It costs 3.9 µW and moves the gain error at typical by −0.00016 percentage points.
+43. The sampled-noise probe counted only the charge on C_s and C_f (design review F2), while the whole charge frozen on the summing node reaches the output, that on the OTA's input capacitance, the switches' junctions and the wiring included. The noise bench now measures the node's whole capacitance differentially with the top plates open, 2220 fF at typical against 2 × 999 fF of C_s and C_f, and weights the summing-node voltages by their ratio, 1.111.
 
 ## 11 Model
 
