@@ -11,7 +11,9 @@ come from the review of the plan before design. Rows C1 and C2 come from a
 second reading of the plan and are checked here against the circuit. Rows D1
 to D6 come from the review of the first whole circuit, and rows E1 to E5
 from the review of the plan's sections on the drawn core, the model and the
-logic.
+logic. Rows F1 to F9 come from the review of the release that built the
+specification, and rows G1 to G5 from the review of the plan's sections on
+the power-down mode and the whole stage drawn.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +147,8 @@ logic.
        doubling every slot: at slow, 125 °C, 0.04 of the residual at the
        trimmed code 1 (0.0019 %), and 0.11 at code 2 on an earlier state.
        The held gain error after trim on the extracted core, which contains
-       it, is within 0.028 % at every corner and
-       temperature. The project row e_residual_corners stays open in
+       it, is within 0.035 % at every corner and
+       temperature in this release. The project row e_residual_corners stays open in
        signoff/pending after three recorded attempts (design notes, section
        2.6).
      - e_residual at typical, e_residual_corners, gain_error_trimmed and its
@@ -157,9 +159,9 @@ logic.
      - Misses the power row after extraction
      - The vcmi diode runs at 20 µA instead of 40 µA, and the vcmb replica at
        20 µA instead of 40 µA in single-finger instances, so the bias block
-       draws 0.100 mA. The breakdown by block is in the design notes. On the
-       extracted core the stage draws 2.092 mW, 0.108 mW under the
-       limit.
+       draws 0.100 mA (0.102 mA with the power-down mode's detector). The
+       breakdown by block is in the design notes. On the extracted core the
+       stage draws 2.087 mW in this release, 0.113 mW under the limit.
      - power row on the extracted stage. axbeta and clkgen currents.
    * - D6
      - Five benches were referenced by no configuration or target.
@@ -222,4 +224,135 @@ logic.
        side. The layout script refuses an array in which any net's units are
        not centred on the array.
      - make layout (layout/seclift_layout.tcl exits non-zero).
-
+   * - F1
+     - Review row R4 names a figure, branch_min_ua, that the stage bench
+       never computed, so the check it cites was not made.
+     - A claimed test that does not exist
+     - benches/branches.sp, the stage bench with the OTA's two NMOS
+       cascode currents saved, prints branch_min_ua on the schematic OTA,
+       whose devices have names. At slow it reads 117 µA at −40 °C
+       and 121 µA at 125 °C, over the ±0.4 V levels, against the
+       0.44 mA tail, so no branch cuts off.
+     - make branches (signoff sim benches/schematic.toml branches --corner
+       slow --schematic), design notes, section 2.6.
+   * - F2
+     - The sampled-noise probe counted only the charge on C_s and C_f,
+       while the whole charge frozen on the summing node reaches the
+       output.
+     - Thins the noise margin, a datasheet figure wrong
+     - The noise bench measures each summing node's whole capacitance (an
+       AC current into both nodes with the top plates open) and one C_s
+       unit, and weights the summing-node voltages by their ratio. At
+       typical the node holds 2220 fF against 2 × 999 fF, a weight
+       of 1.111, and the sampled term is 62.3 µV, the total 115.8 µV.
+     - noise bench (noise row), datasheet section 6.
+   * - F3
+     - The clock generator's bench loaded each line and its complement
+       equally with estimated capacitors and read the gaps on the true
+       lines only.
+     - The block is unverified against its real load
+     - The clkgen bench drives the stage's own core (the extracted OTA,
+       C_ch array and C_LS, the switches and the next stage), with the
+       clock generator and the sequencer on supplies of their own. Gaps
+       and leads are read on the true lines and the complements, and the
+       fast rows take the least, the slow rows the greatest
+       (gap_*_max_ns). The real load draws the charge of 1.5 pF in all,
+       against 4.8 pF of estimate, and the clock generator takes
+       0.043 mA.
+     - clkgen rows at the three corners, crossings (make crossings), power
+       breakdown in the design notes, section 7.
+   * - F4
+     - The CMFB's comments gave 50 fF on each output and 0.1 pF on cmc,
+       where the netlist has 120 fF and about 0.39 pF.
+     - Documents disagree with the netlist
+     - spice/seclift_cmfb.spice states the 40 fF sense and 80 fF refresh
+       caps on each output in E and L, and the 0.39 pF of sink gates on
+       cmc. The refresh caps stay (design notes, section 10, item 4).
+     - spice/seclift_cmfb.spice.
+   * - F5
+     - The mismatch rows run at typical only, and a 3σ C_s/C_f sample at
+       slow, 125 °C would exceed the 0.04 % stretch row. The trim does not
+       reach capacitor mismatch.
+     - Yield rests on one model figure
+     - Not fixed in this release. A trim that reaches capacitor mismatch,
+       and the mismatch sweep at slow, 125 °C, belong to later work.
+     - None yet.
+   * - F6
+     - No bench tracks a moving input, and at slow the sampling switch's
+       R_on varies from 115 to 701 Ω over the signal range.
+     - A datasheet figure missing
+     - Not fixed in this release. The tracked-sine bench runs with the
+       sampling network drawn, in the release that draws it.
+     - None yet.
+   * - F7
+     - The switch_ron row ran at −40 °C only.
+     - A row unchecked at one temperature end
+     - The row runs at both ends at the slow corner. At 125 °C the
+       threshold falls further than the mobility, and the worst R_on is
+       345 Ω against 701 Ω at −40 °C.
+     - switch_ron at slow, −40 and 125 °C.
+   * - F8
+     - Design notes item 21 said the startup bench reads at pae's
+       mid-supply crossing, which the code no longer does.
+     - Documents disagree with the code
+     - Item 21 now says that the figure is read 0.3 ns ahead of that
+       crossing, as seclift/startup.py does.
+     - design notes, section 10, item 21.
+   * - F9
+     - The stage and trim benches were never run at the crossings.
+     - CI time, crossings incomplete
+     - Not fixed in this release. The crossings are rerun once every cell
+       is drawn. CI time is kept under 35 minutes with the power-down bench
+       added.
+     - CPU table, design notes section 5.
+   * - G1
+     - A running clk costs more than a microampere through the sequencer's
+       flip-flops, so a power-down row with clk running would fail.
+     - Breaks a row
+     - The power-down current is held with clk stopped, as the ADC stops it
+       between bursts, and the current with clk running is printed beside
+       it: 5.2 µA at typical.
+     - powerdown bench at typical (idd_pd_ua, idd_pd_clk_ua).
+   * - G2
+     - If the bias block blocked the ibias pin, an ideal bench current would
+       break the blocker down or return through its n-well unseen.
+     - Breaks a row, or passes falsely
+     - The fixture switches the bench current off with pd, and the bias
+       block clamps the reference gate instead of blocking the pin. The
+       bench current's 10 MΩ output resistance returns to a node that
+       follows the reference's enable, so it feeds nothing into the clamped
+       gate.
+     - powerdown bench (pd_current_typical, pd_current_fast).
+   * - G3
+     - With vcmi clamped to vss its diode draws 0.14 to 0.6 mA.
+     - Breaks a row
+     - vcmi is clamped to vdd, and every line to the rail that turns its
+       devices off. The planted fault that clamps vcmi to vss reads about
+       67 µA at typical and is caught. At the fast corner the clock
+       generator's 0.15 µm pfets first leaked 11.5 µA, so the output pfets
+       of the lines that rest low are 0.18 µm long (design notes, section
+       10, item 40).
+     - pd_current_typical, pd_current_fast, [[fault]]
+       tests/faults/bias_vcmi_clamp_vss.patch.
+   * - G4
+     - E leaves 0.038 % at slow, −40 °C with a higher GBW than at typical,
+       and a tail current proportional to absolute temperature cannot
+       settle E at 125 °C.
+     - Breaks a project row
+     - The slow, −40 °C case is headroom at the ends of the swing (0.0115 %
+       at 1.8 V against 0.038 % at 1.62 V, same corner and temperature).
+       Three further attempts are recorded: a fourth slot for E taken from
+       S, the same with headroom from the bias, and the same with a
+       half-slot summing-node reset and a bias share rising above 27 °C.
+       The last meets the row (0.0146 % worst) but doubles the held error
+       after trim at slow, 125 °C, so none is built, and
+       e_residual_corners stays in signoff/pending.
+     - e_residual_corners, design notes, section 2.7.
+   * - G5
+     - Separate current and wake-up runs at every corner would take CI
+       toward 33 minutes.
+     - Costs CI time
+     - The currents, the wake-up and the overrange recovery come from one
+       transient of 1.11 µs at typical, slow and fast only, and the planted
+       fault reruns it once.
+     - CPU table, design notes section 5.

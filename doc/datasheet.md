@@ -9,13 +9,13 @@ C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, C_ch is
 The signal path and the clocking are shown below.
 
 ```
- clk (80 MHz), rst_n --> [seq] --rs,re,rl--> [clkgen] --ps,pse,pe,pl,pa (+ bars)--> every switch
+ clk (80 MHz), rst_n, pd --> [seq] --rs,re,rl--> [clkgen] --ps,pse,pe,pl,pa (+ bars)--> every switch
                                                                           \--> pa, pae to the next stage
  vinp ---[tg]--+-- Cs --+                                     +--[tg E]--+
                +-- Cf --+-- ota.inn    ota.outp (oap) --------+          +-- voutp --> next stage
                         |   [ota]  xp,xn --> [chch] ----------+-- C_LS --+   (1 pF + tg)
  vinn  (mirror image)   +-- vcmi in S     cmc <-- [cmfb]            t2..t0
- ibias --> [bias] --> vbn, vbp, vcn, vcp, vcmb, vcmi
+ ibias, pd --> [bias] --> vbn, vbp, vcn, vcp, vcmb, vcmi
 ```
 
 A conversion takes eight 12.5 ns slots of the 80 MHz clock. The phases are given below.
@@ -26,9 +26,11 @@ A conversion takes eight 12.5 ns slots of the 80 MHz clock. The phases are given
 | 2 to 4 | E, estimate (37.5 ns) | C_f flips to the output node and C_s goes to vcm. The OTA drives the output node through a switch, with C_LS from the output node to vcm and C_ch from the opposite folding node to the output node. |
 | 5 to 7 | L, level shift (37.5 ns) | The output switch opens and C_LS's vcm plate moves to the OTA output, so C_LS is in series and the OTA output returns to near vcm. The next stage samples on pa and opens on pae, before L ends. |
 
-The non-overlap gaps lie between 0.74 and 1.47 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench).
+The non-overlap gaps, read on the stage's own switches on the true and the complement lines, lie between 0.59 and 1.33 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench, CI run).
 
-The plot below is the stage bench of a whole run of this release at typical and code 4, on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+A telemetry ADC converts in bursts, so the stage can be powered down between them (section 6).
+
+The plot below is the stage bench of the previous release's whole run at typical and code 4 (not redrawn for this release, whose figures at that point differ by under 0.004 %), on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
 
 ![Stage bench at typical](stage_conversion.png)
 
@@ -41,9 +43,10 @@ The stage's pins are listed below.
 | vinp, vinn | in | differential input, common mode at vcm, ±0.4 V differential for full-scale output |
 | voutp, voutn | out | differential output, ±0.8 V about vcm at full scale |
 | vcm | in | output common mode, vdd/2 from an external reference |
-| ibias | in | 10 µA bench current, flowing into the pin |
+| ibias | in | 10 µA bench current, flowing into the pin, switched off by its source while pd is high |
 | clk | in | 80 MHz clock |
 | rst_n | in | reset to S, active low and asynchronous, so S is held from power-up on |
+| pd | in | power-down, active high and asynchronous, holds the phases in S and turns every bias line off; released synchronously to clk, as rst_n |
 | t2, t1, t0 | in | C_ch trim code, code 0 the smallest C_ch |
 | pa, pab, pae, paeb | out | amplify phase and its early copy, for the next stage's switches |
 | vdd, vss | supply | 1.62 V to 1.98 V |
@@ -54,46 +57,50 @@ The table below lists every row of the specification and the project's main rows
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain error after trim, code held | ≤ 0.08 % | 0.028 % | slow, 125 °C | extracted core, trim bench | met |
-| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.019 % | typical, −40 °C, sample 4 | extracted core, trim bench | met |
-| Gain error after trim, stretch | ≤ 0.04 % | 0.028 % | slow, 125 °C | extracted core, trim bench | met |
-| Code range brackets zero at the trim point | ≥ 0 % | 0.0010 % | slow | extracted core, trim bench | met |
+| Gain error after trim, code held | ≤ 0.08 % | 0.035 % | slow, 125 °C | extracted core, trim bench | met |
+| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.017 % | typical, 125 °C, sample 5 | extracted core, trim bench | met |
+| Gain error after trim, stretch | ≤ 0.04 % | 0.035 % | slow, 125 °C | extracted core, trim bench | met |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0005 % | slow | extracted core, trim bench | met |
 | Balancing C_ch, positive | ≥ 0 fF | 526 fF | slow, 125 °C | extracted OTA, axbeta | met |
-| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | slow, −40 °C | extracted core, stage bench | met |
-| Function, typical | ≤ 4 mV | 0.015 mV | typical | extracted core, stage bench | met |
-| Function, every corner | ≤ 4 mV | 0.149 mV | fast, 125 °C | extracted core, stage bench | met |
+| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | fast, 125 °C | extracted core, stage bench | met |
+| Function, typical | ≤ 4 mV | 0.013 mV | typical | extracted core, stage bench | met |
+| Function, every corner | ≤ 4 mV | 0.147 mV | fast, 125 °C | extracted core, stage bench | met |
 | Phase margin, level shift | ≥ 60° | 86.9° | fast, −40 °C | extracted core, loop bench | met |
 | Phase margin, estimation | ≥ 45° | 85.1° | fast, −40 °C | extracted core, loop bench | met |
-| Phase margin, common mode | ≥ 45° | 69.5° | slow, −40 °C | extracted core, loop bench | met |
-| Start-up, output common mode after three conversions | ≤ 25 mV | 1.18 mV | typical, −40 °C | extracted core, startup bench | met |
-| Power at 10 MS/s | ≤ 2.2 mW | 2.092 mW | typical | extracted core, stage bench | met |
-| Input-referred noise | ≤ 150 µV | 113 µV | typical | extracted core, an estimate from .noise | met |
-| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0011 pp | typical | model and extracted core | met |
-| Model against transistors, code 0 | ≤ 0.02 pp | 0.0006 pp | typical | model and extracted core | met |
-| Model against transistors, code 7 | ≤ 0.02 pp | 0.0037 pp | typical | model and extracted core | met |
+| Phase margin, common mode | ≥ 45° | 69.6° | slow, −40 °C | extracted core, loop bench | met |
+| Start-up, output common mode after three conversions | ≤ 25 mV | 1.91 mV | typical, 125 °C | extracted core, startup bench | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.087 mW | typical | extracted core, stage bench | met |
+| Input-referred noise | ≤ 150 µV | 115.8 µV | typical | extracted core, an estimate from .noise | met |
+| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0005 pp | typical | model and extracted core | met |
+| Model against transistors, code 0 | ≤ 0.02 pp | 0.0002 pp | typical | model and extracted core | met |
+| Model against transistors, code 7 | ≤ 0.02 pp | 0.0040 pp | typical | model and extracted core | met |
 | SNDR of the model's 12-bit pipeline, stretch | ≥ 68 dB | 73.6 dB | typical | model | met |
-| Sequencer bench, failed checks | 0 | 0 of 1544 | | RTL and synthesised netlist in Icarus | met |
-| Reset test, unknown outputs | 0 | 0 of 384 | | RTL and synthesised netlist in Icarus | met |
+| Sequencer bench, failed checks | 0 | 0 of 1634 | | RTL and synthesised netlist in Icarus | met |
+| Reset test, unknown outputs | 0 | 0 of 768 | | RTL and synthesised netlist in Icarus | met |
 | Sequencer flow, routing and DRC violations | 0 | 0 | | OpenROAD, sky130hd | met |
-| Sequencer flow, setup slack with 5 % derate | ≥ 0 ns | 7.58 ns | slow view | OpenROAD, sky130hd | met |
-| Sequencer flow, hold slack with 5 % derate | ≥ 0 ns | 0.188 ns | fast view | OpenROAD, sky130hd | met |
-| E residual, typical | ≤ 0.02 % | 0.016 % | typical | extracted core, stage bench | met |
-| E residual, every corner | ≤ 0.02 % | 0.273 % | slow, 125 °C | extracted core, stage bench | missed |
+| Sequencer flow, setup slack with 5 % derate | ≥ 0 ns | 7.60 ns | slow view | OpenROAD, sky130hd | met |
+| Sequencer flow, hold slack with 5 % derate | ≥ 0 ns | 0.191 ns | fast view | OpenROAD, sky130hd | met |
+| E residual, typical | ≤ 0.02 % | 0.015 % | typical | extracted core, stage bench | met |
+| E residual, every corner | ≤ 0.02 % | 0.280 % | slow, 125 °C | extracted core, stage bench | missed |
+| Supply current, pd high, clk stopped | ≤ 1 µA | 0.009 µA | typical | extracted core, power-down bench | met |
+| Supply current, pd high, clk stopped, hot | ≤ 10 µA | 8.0 µA | fast, 125 °C | extracted core, power-down bench | met |
+| Wake-up from power-down | ≤ 1 µs | 0.39 µs | slow, −40 °C | extracted core, power-down bench | met |
+| Error of the conversion after a ±0.6 V input | ≤ 4 mV | 0.094 mV | slow, −40 °C | extracted core, power-down bench | met |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | schematic, switch_ron | met |
 
 The stage bench's figures at each corner and temperature end, at code 4, are given below. The E residual is what E leaves unsettled at its end, worst over the nonzero levels.
 
 | Corner | Temperature | Gain error, five levels (%) | E residual (%) | Power (mW) |
 |---|---|---|---|---|
-| Typical | −40 °C | 0.0064 | 0.0033 | 2.058 |
-| Typical | 27 °C | 0.0016 | 0.0162 | 2.092 |
-| Typical | 125 °C | 0.0085 | 0.0886 | 2.140 |
-| Slow | −40 °C | 0.0184 | 0.0384 | 1.786 |
-| Slow | 125 °C | 0.0007 | 0.2725 | 1.869 |
-| Fast | −40 °C | 0.0024 | 0.0008 | 2.334 |
-| Fast | 125 °C | 0.0182 | 0.0319 | 2.457 |
+| Typical | −40 °C | 0.0067 | 0.0022 | 2.054 |
+| Typical | 27 °C | 0.0014 | 0.0150 | 2.087 |
+| Typical | 125 °C | 0.0087 | 0.0869 | 2.133 |
+| Slow | −40 °C | 0.0177 | 0.0402 | 1.783 |
+| Slow | 125 °C | 0.0012 | 0.2798 | 1.865 |
+| Fast | −40 °C | 0.0024 | 0.0008 | 2.329 |
+| Fast | 125 °C | 0.0180 | 0.0326 | 2.426 |
 
-The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.028 % at every corner. doc/design_notes.md, section 2.6, measures the share and records three attempts at the row.
+The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.035 % at every corner. At slow, −40 °C the cause is headroom at the ends of the swing rather than bandwidth. doc/design_notes.md, sections 2.6 and 2.7, measures the share and records six attempts at the row. The one that met it doubled the held error at slow, 125 °C, so none is built.
 
 ## 4 Trim
 
@@ -110,11 +117,11 @@ The trim bench's figures from the whole run are given below. Each corner is trim
 
 | Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) |
 |---|---|---|---|---|---|
-| Typical | −0.0054 | +0.0026 | 5 | +0.0075 | +0.0121 |
-| Slow | −0.0010 | +0.0080 | 1 | +0.0132 | −0.0279 |
-| Fast | −0.0046 | +0.0028 | 4 | −0.0022 | +0.0181 |
+| Typical | −0.0050 | +0.0030 | 4 | +0.0071 | +0.0076 |
+| Slow | −0.0005 | +0.0085 | 0 | +0.0118 | −0.0352 |
+| Fast | −0.0043 | +0.0030 | 4 | −0.0021 | +0.0179 |
 
-The plot below shows the gain error against the code at 27 °C at each corner, from the model's block-fed runs at each corner's own supply (`make linearity`) and from the transistor trim at codes 0 and 7 at the trim point's 1.8 V. The model carries the first-order term of the trim, about half the transistor span (section 7). The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
+The two plots below were drawn from the previous release's runs and were not redrawn for this one. The first shows the gain error against the code at 27 °C at each corner, from the model's block-fed runs at each corner's own supply (`make linearity`) and from the transistor trim at codes 0 and 7 at the trim point's 1.8 V. The model carries the first-order term of the trim, about half the transistor span (section 8). The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
 
 ![Gain error against code](gain_vs_code.png)
 
@@ -124,30 +131,43 @@ The next plot shows the held gain error against temperature, from the trim bench
 
 ## 5 Power
 
-The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta (`make scans`) with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench of the CI run, on the schematic, with an estimated switch load.
+The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench of the CI run, which drives the stage's own switches with the drawn cells extracted.
 
 | Block | Current | Power |
 |---|---|---|
 | OTA, tail 0.44 mA and two cascode branches of 0.28 mA (extracted) | 1.000 mA | 1.800 mW |
-| Bias block, with the 10 µA bench current | 0.100 mA | 0.180 mW |
-| Clock generator | 0.107 mA | 0.192 mW |
+| Bias block, with the 10 µA bench current and the wake-up detector | 0.102 mA | 0.184 mW |
+| Clock generator, on the stage's own switches | 0.043 mA | 0.077 mW |
 | Sequencer at 80 MHz | 0.010 mA | 0.017 mW |
 
-The whole stage draws 2.092 mW from every supply pin at typical and code 4 (stage bench, extracted core), which leaves 0.108 mW under the limit. The blocks measured apart sum to 2.19 mW, because axbeta holds the OTA at one static level and the clkgen bench's load is an estimate. At code 7 the stage draws 2.102 mW.
+The whole stage draws 2.087 mW from every supply pin at typical and code 4 (stage bench, extracted core, CI run), which leaves 0.113 mW under the limit. The blocks measured apart sum to 2.08 mW, because axbeta holds the OTA at one static level. The power-down mode's clamps draw nothing measurable, and its wake-up detector draws 2 µA.
 
-## 6 Noise
+## 6 Power-down
 
-The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the core with the phases as sources. The sampled noise is the .noise in S of the differential charge on C_s and C_f over their sum, which is what the top plates hold when pse opens. The amplify noise is the .noise of the differential output in L, halved to refer it to the input. Both are integrated from 10 kHz.
+The stage is powered down by asserting pd. While pd is high the sequencer is held in reset, so the phases rest in S, and the bias block clamps the reference gate, vbn, vcn and vcmb to vss and vbp, vcp and vcmi to vdd. Every branch of the OTA, the bias block and the CMFB is then off, and the OTA outputs and the output plates of C_LS and C_ch rest at vcm. The bench current must be switched off with pd, and clk should be stopped, because a running clock costs about 5 µA in the sequencer's flip-flops. pd is released as rst_n is, synchronously to clk. After pd falls, a detector and sink on vcmi bring the summing nodes down from vdd in the first conversion, and the stage converts within 4 mV from the third or fourth conversion on. An input of half again full scale leaves nothing in the next conversion. The figures are listed below, from the power-down bench on the extracted core (typical from the CI run, slow and fast from `signoff sim` on the same code).
+
+| Figure | Typical, 27 °C | Slow, −40 °C | Fast, 125 °C |
+|---|---|---|---|
+| Supply current, pd high, clk stopped | 0.009 µA | 0.0006 µA | 8.0 µA |
+| Supply current, pd high, clk at 80 MHz | 5.2 µA | 4.5 µA | 14.4 µA |
+| Wake-up, pd falling to the first conversion within 4 mV | 0.29 µs | 0.39 µs | 0.29 µs |
+| Error of the conversion after a +0.6 V input | 0.018 mV | 0.094 mV | 0.146 mV |
+
+At the fast corner most of the current is leakage through the clock generator's drivers and the C_ch array's decoders.
+
+## 7 Noise
+
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the core with the phases as sources. The sampled noise is the .noise in S of the differential charge frozen on the summing nodes when pse opens, over C_s + C_f. That charge sits on C_s and C_f and also on the OTA's input capacitance, the switches' junctions and the wiring, so the summing-node voltages are weighted by the node's whole capacitance, 2220 fF at typical, over C_s + C_f, 1998 fF, both measured in the bench. The amplify noise is the .noise of the differential output in L, halved to refer it to the input. Both are integrated from 10 kHz.
 
 | Contribution | Noise (µVrms, input-referred) |
 |---|---|
-| Sampled charge on C_s and C_f | 57.9 |
+| Sampled charge on the summing nodes | 62.3 |
 | Amplify phase, output in L | 97.6 |
-| Total, root sum of squares | 113.5 |
+| Total, root sum of squares | 115.8 |
 
-The total at typical is 113.5 µVrms against the 150 µVrms limit (noise bench, extracted core). The model's pipeline excludes this noise.
+The total at typical is 115.8 µVrms against the 150 µVrms limit (noise bench, extracted core). The model's pipeline excludes this noise.
 
-## 7 Model and pipeline
+## 8 Model and pipeline
 
 The real-number model (model/seclift_stage_model.sv) computes each conversion from the charge equations in Icarus, timed by the sequencer's own phase requests. E slews and settles with the slew rate and time constant of the OTA's own transient, the level shift leaves (1 + λ)/G² of the static charge with λ from C_LS, C_L, C_IN, β and the code's C_ch, the uncancelled output coupling adds C_a/(C_LS·G), and what E leaves reaches the output through L with the folding node's late share carried by C_ch. Every parameter comes from block runs that the model bench makes at its own corner on the extracted cells: A, A_x and C_IN from axbeta, C_ch at each code, C_LS, the MIM unit, the clock generator's gap, and the slew rate and τ at codes 0 and 7 from a transient of the OTA with its own E load. doc/design_notes.md, section 11, gives the equations and the parameters.
 
@@ -155,11 +175,11 @@ The model bench runs the transistor trim at the same corner and compares. The ta
 
 | Code | Transistors (%) | Model (%) | Apart (pp) |
 |---|---|---|---|
-| 0 | −0.0054 | −0.0048 | 0.0006 |
-| 5, trimmed | −0.0007 | −0.0018 | 0.0011 |
-| 7 | +0.0026 | −0.0011 | 0.0037 |
+| 0 | −0.0050 | −0.0048 | 0.0002 |
+| 4, trimmed | −0.0018 | −0.0023 | 0.0005 |
+| 7 | +0.0030 | −0.0010 | 0.0040 |
 
-The model's code span is 0.0038 %, against 0.0081 % on the transistors. It carries the first-order C_ch term, which is the trim mechanism, but not a code-dependent part of about 0.003 % that the transistors show and that block analysis has not yet named.
+The model's code span is 0.0038 %, against 0.0080 % on the transistors. It carries the first-order C_ch term, which is the trim mechanism, but not a code-dependent part of about 0.003 % that the transistors show and that block analysis has not yet named.
 
 ![Model against transistors](model_vs_transistors.png)
 
@@ -167,21 +187,21 @@ The model is also the residue amplifier of a 12-bit pipeline (model/seclift_pipe
 
 ![Pipeline spectrum](pipeline_spectrum.png)
 
-## 8 Sequencer
+## 9 Sequencer
 
-The sequencer (rtl/seclift_seq.sv) counts eight slots and decodes the next slot into three flip-flops, so rs, re and rl never glitch. Its reset is asynchronous and sets rs, so S is held from power-up on. Yosys maps it to 13 sky130_fd_sc_hd cells (six flip-flops), and every stage bench simulates those cells as the PDK's transistors. The flow synthesises the same RTL with its own script, and its routed block has 24 cells, with clock-tree and hold buffers, in 320 µm² of cell area.
+The sequencer (rtl/seclift_seq.sv) counts eight slots and decodes the next slot into three flip-flops, so rs, re and rl never glitch. Its reset is asynchronous and sets rs, so S is held from power-up on. pd is ANDed into that reset, so power-down holds S as reset does. Yosys maps it to 14 sky130_fd_sc_hd cells (six flip-flops), and every stage bench simulates those cells as the PDK's transistors. The flow synthesises the same RTL with its own script, and its routed block has 27 cells, with clock-tree and hold buffers, in 344 µm² of cell area.
 
 | Check | Figure | Source |
 |---|---|---|
-| Self-checking bench: slot count, phase order, non-overlap, reset state and each conversion's model output within 0.08 % of full scale | 0 failures in 1544 checks | RTL and synthesised netlist in Icarus |
-| Reset test: outputs X or Z at any clock edge after four clocks of reset | 0 in 384 samples | RTL and synthesised netlist in Icarus |
+| Self-checking bench: slot count, phase order, non-overlap, reset and power-down state, and each conversion's model output within 0.08 % of full scale | 0 failures in 1634 checks | RTL and synthesised netlist in Icarus |
+| Reset test: outputs X or Z at any clock edge after four clocks of reset by rst_n, and by pd | 0 in 768 samples | RTL and synthesised netlist in Icarus |
 | Stock OpenROAD flow on sky130hd, 12.5 ns clock: routing, antenna and KLayout DRC violations | 0 | flow/flow.py |
-| Worst setup slack, ss −40 °C 1.60 V view, 5 % derate | 7.58 ns | OpenSTA on the routed block |
-| Worst hold slack, ff −40 °C 1.95 V view, 5 % derate | 0.188 ns | OpenSTA on the routed block |
+| Worst setup slack, ss −40 °C 1.60 V view, 5 % derate | 7.60 ns | OpenSTA on the routed block |
+| Worst hold slack, ff −40 °C 1.95 V view, 5 % derate | 0.191 ns | OpenSTA on the routed block |
 
-The flow times rst_n as released in the clock domain, so the circuit that drives rst_n must release it synchronously to clk. The skew of rs, re and rl into the clock generator's non-overlap is measured by the transistor benches, not by the flow.
+The flow times rst_n and pd as released in the clock domain, so the circuit that drives them must release them synchronously to clk. The skew of rs, re and rl into the clock generator's non-overlap is measured by the transistor benches, not by the flow.
 
-## 9 Layout
+## 10 Layout
 
 The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl from Magic's device generators, in common centroid, at explicit coordinates with straight wires. Each passes Magic's DRC, the PDK's KLayout deck and LVS in a configuration of its own, with one bench on its extracted netlist.
 
@@ -197,11 +217,13 @@ The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_l
 
 ![Drawn C_LS](layout_seclift_cls.png)
 
-## 10 What is not covered
+## 11 What is not covered
 
 The following are not covered by this release:
 
-- The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.273 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.028 %.
+- The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.280 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.035 %.
+- No bench tracks a moving input, so the datasheet gives no input bandwidth, and the mismatch sweep runs at typical only.
+- The power-down mode's rows run at typical, slow and fast at each corner's own temperature only.
 - The bias block, CMFB, switches, clock generator and sequencer are not drawn. Their figures are schematic figures with estimated wire loads.
 - The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run with each block's shortest bench only, not with the stage and trim benches (doc/design_notes.md, section 8).
 - The trim does not reach the capacitor mismatch of C_s against C_f. In the 30-sample sweep at typical and 27 °C on the extracted core, 23 samples lie outside the code range and hold within 0.020 % (doc/design_notes.md, section 9).

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, drawn as four 0.25 pF units, and each output node has a 9.2 fF MIM to the other side's OTA output that cancels the coupling across the output switch (section 2.3). C_ch is code·C_u with C_u = 0.15 pF and no fixed part, drawn as units of C_u/2. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The vcmi diode runs at 30 µA, and the vcmb replica at 20 µA in single-finger instances (section 7). The sequencer's reset is asynchronous, so S is held from power-up on (section 10, item 31). The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
+The stage follows the plan's block split. The OTA is a PMOS-input folded cascode with 0.44 mA of tail and 0.28 mA in each cascode branch, so a full-scale step never cuts a branch off. C_s and C_f are single 1 pF MIM units per side. C_LS is 1.0 pF per side, drawn as four 0.25 pF units, and each output node has a 9.2 fF MIM to the other side's OTA output that cancels the coupling across the output switch (section 2.3). C_ch is code·C_u with C_u = 0.15 pF and no fixed part, drawn as units of C_u/2. Every switch is a low-threshold transmission gate, and the output switch that opens as E ends has a half-size dummy. The CMFB is switched-capacitor with 40 fF sense and 80 fF refresh caps, and it resets the OTA outputs to vcm and cmc to vcmb in every S. The vcmi diode runs at 30 µA, and the vcmb replica at 20 µA in single-finger instances (section 7). The sequencer's reset is asynchronous, so S is held from power-up on (section 10, item 31). A power-down pin, pd, holds the sequencer in reset and clamps every bias line to the rail that turns its devices off (section 14). The OTA sits outside seclift_core in the stage file, so that the loop, noise and held-phase benches open the loop at the OTA pins with the phases held by sources.
 
 The OTA, the C_ch array and C_LS with its switches are drawn (section 6). Their configurations of kind analog simulate the extracted netlists, and so does every bench of signoff/seclift.toml, with the bias block, the CMFB, the switches, the clock generator and the sequencer as schematics. signoff labels those figures "on the schematic" because some cells are not drawn, but the core in them is extracted. Each figure below says which netlist made it.
 
@@ -52,13 +52,13 @@ The table below lists the trim bench's figures from the whole `signoff run signo
 
 | Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) | Bracket (%) |
 |---|---|---|---|---|---|---|
-| Typical | −0.00544 | +0.00262 | 5 | +0.0075 | +0.0121 | 0.0026 |
-| Slow | −0.00102 | +0.00800 | 1 | +0.0132 | −0.0279 | 0.0010 |
-| Fast | −0.00456 | +0.00276 | 4 | −0.0022 | +0.0181 | 0.0028 |
+| Typical | −0.00504 | +0.00295 | 4 | +0.0071 | +0.0076 | 0.0030 |
+| Slow | −0.00050 | +0.00849 | 0 | +0.0118 | −0.0352 | 0.0005 |
+| Fast | −0.00433 | +0.00295 | 4 | −0.0021 | +0.0179 | 0.0029 |
 
-The slow corner's balance lies near code 1, and its trim reads code 0 about 0.0014 % high because the first pair after reset has not settled at ss (section 4), so its bracket is the smallest and its held error at 125 °C the largest, −0.028 % against the 0.04 % stretch row. The six mismatch samples of the locked row hold within 0.019 % at both temperature ends (typical, −40 °C, sample 4).
+The slow corner's balance lies just above code 0, and its trim reads code 0 about 0.0014 % high because the first pair after reset has not settled at ss (section 4), so its bracket is the smallest and its held error at 125 °C the largest, −0.035 % against the 0.04 % stretch row. In the previous release, with the clock generator's larger drivers, the slow corner chose code 1 with a bracket of 0.0010 % and held −0.028 % at 125 °C. The drivers that start E now switch a little later or with other edges, so E leaves a different residual at the slow trim point, and section 10, items 39 and 40, record how the drivers were chosen to keep the bracket. The six mismatch samples of the locked row hold within 0.017 % at both temperature ends (typical, 125 °C, sample 5).
 
-The trim bench and the stage bench were compared at the same code, corner, supply and temperature, with the stage bench run at each corner's chosen code (`signoff sim signoff/seclift.toml stage --corner slow --at code=1`, `--corner typical --at code=5` and `--corner fast --at code=4`). The trim bench reads one ±0.4 V pair, and the stage bench now also prints the fit over its ±0.4 V levels alone (pair_error_signed_pct), beside its five-level fit. The table below compares the trim bench's held error with that pair.
+The comparison below was made on the previous release and has not been run again on this one. The trim bench and the stage bench were compared at the same code, corner, supply and temperature, with the stage bench run at each corner's chosen code (`signoff sim signoff/seclift.toml stage --corner slow --at code=1`, `--corner typical --at code=5` and `--corner fast --at code=4`). The trim bench reads one ±0.4 V pair, and the stage bench now also prints the fit over its ±0.4 V levels alone (pair_error_signed_pct), beside its five-level fit. The table below compares the trim bench's held error with that pair.
 
 | Corner | Temperature | Trim, held (%) | Stage, ±0.4 V pair (%) | Apart (%) | Stage, five levels (%) |
 |---|---|---|---|---|---|
@@ -85,17 +85,17 @@ The first-order term predicts each span within a factor of two and the rise towa
 
 ### 2.6 E residual and its share at the output
 
-The E residual, what E leaves unsettled at its end, is 0.02 % or less at typical and 27 °C but not at 125 °C. The table below is from the stage bench on the extracted core: at mid code (code 4) from the whole `signoff run signoff/seclift.toml` of this release, and at the code the trim chose from the runs of section 2.4.
+The E residual, what E leaves unsettled at its end, is 0.02 % or less at typical and 27 °C but not at 125 °C. The table below is from the stage bench on the extracted core at mid code (code 4), in the whole `signoff run signoff/seclift.toml` of the clean-clone CI run of this release.
 
 | Corner | Code | −40 °C (%) | 27 °C (%) | 125 °C (%) |
 |---|---|---|---|---|
-| Typical | 4 | 0.0033 | 0.0162 | 0.089 |
-| Typical | 5 (trimmed) | 0.0076 | 0.0339 | 0.158 |
-| Slow | 4 | 0.038 | | 0.273 |
-| Slow | 1 (trimmed) | 0.0039 | | 0.049 |
-| Fast | 4 (trimmed) | 0.0008 | | 0.032 |
+| Typical | 4 (trimmed) | 0.0022 | 0.0150 | 0.087 |
+| Slow | 4 | 0.040 | | 0.280 |
+| Fast | 4 (trimmed) | 0.0008 | | 0.033 |
 
-The residual grows with the code, because C_ch loads E twice, and at 125 °C, because the OTA's GBW in the amplify configuration falls from 118 to 95 MHz at typical, and to 84 MHz at slow, at the same current (section 2.1). Its share at the output was measured at slow and 125 °C on the extracted core. The trim bench's sequence was run in a Python session on the netlist and header of the whole run, once at 80 MHz and once with every slot doubled (40 MHz), which leaves 0.0002 % in E. At this release's code 1 the held error moved from −0.0298 % at 40 MHz to −0.0279 % at 80 MHz, so 0.0019 % of the 0.049 % residual, about 0.04 of it, reaches the output. On the core before the bus order and reset changes of sections 2.3 and 10, at code 2, the same runs gave −0.0219 % and −0.0114 %: 0.0105 % of a 0.097 % residual, about 0.11. The runs at typical and 27 °C of section 2.2 give the same order (0.0015 % at code 0 and −0.0016 % at code 7, of opposite signs, since the part carried by C_ch changes sign across the range). The plan's estimate C_ch(A_x − g_m1/g_mc)β/C_LS gives about 1 for this case, ten times the measurement, so it is no bound. The held error after trim on the extracted core, which contains this share, is within 0.028 % at every corner and temperature (section 2.4), inside both the 0.08 % row and the 0.04 % stretch row. This is the second alternative of design review D4.
+During E no NMOS cascode branch cuts off. On the schematic OTA, whose devices keep their names, the least cascode current over the ±0.4 V levels at slow is 117 µA at −40 °C and 121 µA at 125 °C, against the 0.44 mA tail and 0.28 mA branches (`make branches`, benches/branches.sp).
+
+The residual grows with the code, because C_ch loads E twice, and at 125 °C, because the OTA's GBW in the amplify configuration falls from 118 to 95 MHz at typical, and to 84 MHz at slow, at the same current (section 2.1). Its share at the output was measured at slow and 125 °C on the previous release's extracted core. The trim bench's sequence was run in a Python session on the netlist and header of the whole run, once at 80 MHz and once with every slot doubled (40 MHz), which leaves 0.0002 % in E. At this release's code 1 the held error moved from −0.0298 % at 40 MHz to −0.0279 % at 80 MHz, so 0.0019 % of the 0.049 % residual, about 0.04 of it, reaches the output. On the core before the bus order and reset changes of sections 2.3 and 10, at code 2, the same runs gave −0.0219 % and −0.0114 %: 0.0105 % of a 0.097 % residual, about 0.11. The runs at typical and 27 °C of section 2.2 give the same order (0.0015 % at code 0 and −0.0016 % at code 7, of opposite signs, since the part carried by C_ch changes sign across the range). The plan's estimate C_ch(A_x − g_m1/g_mc)β/C_LS gives about 1 for this case, ten times the measurement, so it is no bound. The held error after trim on the extracted core, which contains this share, is within 0.035 % at every corner and temperature in this release (section 2.4), inside both the 0.08 % row and the 0.04 % stretch row. This is the second alternative of design review D4.
 
 The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Section 2.7 names the cause at slow, −40 °C and records three further attempts from this release. The first three attempts were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
 
@@ -174,17 +174,19 @@ The table below lists the runs of `signoff run signoff/seclift.toml` in the clea
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 5.7 min | 102.5 min |
-| stage | 7 | 4.1 min | 28.5 min |
-| startup | 6 | 3.7 min | 22.4 min |
-| loop | 6 | 3.7 min | 21.9 min |
-| model | 1 | 4.7 min | 4.7 min, about 7 CPU minutes |
-| noise | 1 | 3.1 min | 3.1 min |
-| axbeta | 6 | 0.44 min | 2.7 min |
-| flow | 1 | 1.7 min | 1.7 min, on two cores |
-| clkgen, switch_ron and logic | 5 | 0.3 min | 1.4 min |
+| trim | 18 | 3.8 min | 69.1 min |
+| stage | 7 | 2.8 min | 19.3 min |
+| startup | 6 | 2.9 min | 17.1 min |
+| loop | 6 | 2.5 min | 15.2 min |
+| powerdown | 3 | 4.5 min | 13.5 min |
+| clkgen | 3 | 1.4 min | 4.3 min |
+| noise | 1 | 3.8 min | 3.8 min |
+| model | 1 | 3.3 min | 3.3 min, about 5 CPU minutes |
+| axbeta | 6 | 0.36 min | 2.2 min |
+| flow | 1 | 1.5 min | 1.5 min, on two cores |
+| switch_ron and logic | 3 | under 0.1 min | 0.1 min |
 
-The spec check took 25.7 minutes of wall time and the planted faults 54 s, and the whole CI run took 27.0 minutes and 191 CPU minutes, under the 35 asked and the 30 aimed at. A second clean-clone run, on the commit that brought the loop bench's fallback (section 10, item 36), took 25.7 minutes and 186 CPU minutes and gave the same figures. signoff starts runs in the order of the rows, so the model bench started after 21 minutes and ended last, 4.7 minutes later (section 10, item 34). The drawn cells' three configurations run beside the stage's and ended within its first minutes. In the previous release the spec check took 26.0 minutes and 201 CPU minutes without the model, logic and flow benches, and the whole run of this release before the changes of item 34 took 32.2 minutes for the spec check. The trim runs dominate; they cannot share their trim between the two temperature ends of a point, since benches share no results.
+The runs sum to 149 minutes, and the planted faults took 208 s more, the power-down fault's run the longest of them. The whole CI run took 25.3 minutes of wall time and 154 CPU minutes, under the 35 asked. The power-down bench adds three runs and one fault run, and the clkgen bench, which now drives the stage's own core, takes 1.4 minutes a run instead of 0.3. The trim runs are shorter than in the previous release's table (5.7 minutes each), because the previous run shared its cores with another process for part of the time. The drawn cells' three configurations run beside the stage's and end within its first minutes.
 
 ## 6 Drawn core
 
@@ -200,16 +202,16 @@ The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 15
 
 ## 7 Power
 
-The table below gives the supply current by block at typical, 27 °C and 1.8 V, from axbeta (`make scans`, the drawn OTA extracted and the bias block as schematic, each on its own supply) and the clkgen bench of the whole run (clock generator with its estimated switch load, and sequencer).
+The table below gives the supply current by block at typical, 27 °C and 1.8 V. The OTA and the bias block come from axbeta (`signoff sim signoff/seclift.toml axbeta --corner typical --at temp=27`, the drawn OTA extracted, each on its own supply), and the clock generator and the sequencer from the clkgen bench of the CI run, which drives the stage's own switches.
 
 | Block | Current | Power |
 |---|---|---|
 | OTA (extracted) | 1.000 mA | 1.800 mW |
-| Bias block, with the 10 µA bench current | 0.100 mA | 0.180 mW |
-| Clock generator | 0.107 mA | 0.192 mW |
+| Bias block, with the 10 µA bench current | 0.102 mA | 0.184 mW |
+| Clock generator, on the stage's own switches | 0.043 mA | 0.077 mW |
 | Sequencer | 0.010 mA | 0.017 mW |
 
-The bias block's 0.100 mA is the 10 µA reference, 10 µA each into the vbp, vcp, vcn and vbn diodes, 30 µA into the vcmi diode and 20 µA in the vcmb replica. The blocks sum to 2.19 mW, while the stage bench measures 2.092 mW from every supply pin in the whole run, on the extracted core at code 4, which leaves 0.108 mW under the 2.2 mW limit. The clkgen bench's switch load is an estimate, not the stage's own, and axbeta holds the OTA at one static level. At code 7 the stage draws 2.102 mW (extracted) and 2.085 mW (schematic), both at typical and 27 °C.
+The bias block's 0.102 mA is the 10 µA reference, 10 µA each into the vbp, vcp, vcn and vbn diodes, 30 µA into the vcmi diode, 20 µA in the vcmb replica and the wake-up detector's 2 µA. The power-down clamps draw nothing measurable. The blocks sum to 2.08 mW, against 2.087 mW from every supply pin in the stage bench of the CI run, on the extracted core at code 4, which leaves 0.113 mW under the 2.2 mW limit. The clock generator took 0.107 mA on its former estimated load and drivers; on the stage's own switches with its former drivers it took 0.048 mA, and with drivers sized to those switches 0.043 mA (section 10, items 38 to 40). axbeta holds the OTA at one static level.
 
 ## 8 Crossings
 
@@ -379,8 +381,24 @@ The longer spectrum gives an SNDR of 73.52 dB. Two things set the model apart fr
 
 ## 12 Sequencer bench and reset test
 
-The sequencer is checked by two testbenches in Icarus (benches/logic.py, bench logic), each run on the RTL and on the synthesised netlist with the PDK's functional cell models. The self-checking bench (rtl/seclift_seq_tb.sv) drives the sequencer at 80 MHz together with the stage model, with the model figures of tests/cases/seclift_model_params.svh. It runs 40 conversions over ten input levels within ±0.4 V differential and codes 0, 2, 4 and 7. It checks the state during reset (rs high, re and rl low), including before the first clock edge, so a synchronous reset fails, and until the first clock edge after release. After release exactly one request must be high in every slot, no two requests may be high together at any change, the phases must follow S, E, L with 2, 3 and 3 slots, and every conversion must last 8 slots. Every model output must lie within 0.64 mV (0.08 % of the 0.8 V full-scale output) of twice its level. The reset test (rtl/seclift_seq_reset_tb.sv) starts with every register unknown, holds rst_n low for four clocks with the clock running, releases it and counts the outputs that are X or Z at every clock edge over four conversions. In the clean-clone CI run of this release the bench made 1544 checks with no failure, and the reset test found no unknown output in 384 samples.
+The sequencer is checked by two testbenches in Icarus (benches/logic.py, bench logic), each run on the RTL and on the synthesised netlist with the PDK's functional cell models. The self-checking bench (rtl/seclift_seq_tb.sv) drives the sequencer at 80 MHz together with the stage model, with the model figures of tests/cases/seclift_model_params.svh. It runs 40 conversions over ten input levels within ±0.4 V differential and codes 0, 2, 4 and 7. It checks the state during reset (rs high, re and rl low), including before the first clock edge, so a synchronous reset fails, and until the first clock edge after release. After release exactly one request must be high in every slot, no two requests may be high together at any change, the phases must follow S, E, L with 2, 3 and 3 slots, and every conversion must last 8 slots. Every model output must lie within 0.64 mV (0.08 % of the 0.8 V full-scale output) of twice its level. The bench also asserts pd twice between clock edges. The first cuts an E with the clock running for four clocks. The second cuts an L, stops the clock low for 50 ns and releases pd before the clock restarts. The reset state is checked before the next edge and throughout, after every release E must begin at the second rising edge, and the model's first output is checked as after reset. The reset test (rtl/seclift_seq_reset_tb.sv) starts with every register unknown, holds rst_n low for four clocks with the clock running, releases it and counts the outputs that are X or Z at every clock edge over four conversions. A second sequencer is reset the same way by pd alone, with rst_n high. In the clean-clone CI run of this release the bench made 1634 checks with no failure, and the reset test found no unknown output in 768 samples, 384 after rst_n and 384 after pd.
 
 ## 13 Sequencer flow
 
-flow/flow.py takes the sequencer through the stock OpenROAD flow on sky130hd, with flow/config.mk, flow/seclift_seq.sdc and a 12.5 ns clock. The flow repairs setup and hold at two views, ss at −40 °C and 1.60 V (slow) and ff at −40 °C and 1.95 V (fast), with a 0.1 ns hold margin. The fast view is the cold one because the flip-flops are quickest there. The PDK has no views at the project's own supplies. The routed block is then timed at each view in its own session (flow/timing.tcl), with the flow's extracted parasitics and a 5 % derate (0.95 early, 1.05 late) on cells and nets. Routing, antenna and KLayout DRC violations are summed. rst_n is timed as released in the clock domain, so whatever drives it must release it synchronously to clk. In `signoff sim signoff/seclift.toml flow` the block has 24 cells and 320 µm² of cell area with no violation. The worst setup slack is 7.58 ns at the slow view and the worst hold slack 0.188 ns at the fast view, against 7.69 and 0.198 ns from the flow without derate. A run takes about 75 s on two cores, and the placed and routed databases are the same from run to run.
+flow/flow.py takes the sequencer through the stock OpenROAD flow on sky130hd, with flow/config.mk, flow/seclift_seq.sdc and a 12.5 ns clock. The flow repairs setup and hold at two views, ss at −40 °C and 1.60 V (slow) and ff at −40 °C and 1.95 V (fast), with a 0.1 ns hold margin. The fast view is the cold one because the flip-flops are quickest there. The PDK has no views at the project's own supplies. The routed block is then timed at each view in its own session (flow/timing.tcl), with the flow's extracted parasitics and a 5 % derate (0.95 early, 1.05 late) on cells and nets. Routing, antenna and KLayout DRC violations are summed. rst_n and pd are timed as released in the clock domain, with recovery and removal at the registers' set and reset pins, so whatever drives them must release them synchronously to clk. In the CI run of this release the block has 27 cells and 344 µm² of cell area with no violation. The worst setup slack is 7.60 ns at the slow view and the worst hold slack 0.191 ns at the fast view (7.71 and 0.201 ns without derate, `signoff sim signoff/seclift.toml flow`). pd's recovery and removal slacks are 9.61 and 2.01 ns. A run takes about 75 s on two cores, and the placed and routed databases are the same from run to run.
+
+## 14 Power-down
+
+While pd is high the sequencer is held in reset, so the phases rest in S, and the bias block clamps the reference gate, vbn, vcn and vcmb to vss and vbp, vcp and vcmi to vdd. Every branch of the OTA, the bias block and the CMFB is then off. The clamps are 0.42/0.5 µm devices, driven by an inverter in the bias block, and they change neither the power nor the gain measurably with pd low (stage bench at typical, with and without them). A detector and sink on vcmi bring the summing nodes down from vdd after pd falls (section 10, item 42).
+
+The power-down bench (benches/powerdown.sp, bench powerdown) is one transient of 1.11 µs. It starts from an operating point with pd high, clk low and the bench current off, and reads the supply current from 20 to 50 ns. It refuses a window whose halves differ by more than 1 %. It then runs clk for three whole periods and reads the current again, drops pd 1.25 ns ahead of a clock edge, as rst_n is released, and switches the bench current on with it. It converts eight inputs alternating between +0.4 and −0.4 V differential, one at +0.6 V, half again full scale, and one at −0.4 V. The wake-up is the time from pd falling to the read of the first conversion within the function row's 4 mV from which every later one is within it too. The recovery figure is the error of the conversion after the overrange input. The supply current is that of vsup alone. The vcm reference's current is printed beside it and is under 0.01 µA. The bench current's 10 MΩ output resistance returns to a node that follows the reference's enable, because a shunt to vdd would feed 0.18 µA into the clamped reference gate.
+
+The table below is from the power-down bench on the extracted core, at typical in the CI run of this release and at slow and fast in `signoff sim signoff/seclift.toml powerdown` on the same code.
+
+| Corner | Current, clk stopped (µA) | Current, clk at 80 MHz (µA) | Wake-up (µs) | Error after +0.6 V (mV) |
+|---|---|---|---|---|
+| Typical, 27 °C | 0.0089 | 5.23 | 0.29 | 0.018 |
+| Slow, −40 °C | 0.0006 | 4.47 | 0.39 | 0.094 |
+| Fast, 125 °C | 8.00 | 14.4 | 0.29 | 0.146 |
+
+At the fast corner most of the current is leakage through the clock generator's drivers and the C_ch array's decoders (section 10, item 40). The bias lines reach 90 % of their levels within 4 ns (ibias), 47 ns (vcp), 97 ns (vbp), 134 ns (vbn and vcn) and 233 ns (vcmb) at slow. The summing nodes set the wake-up, and the sink last fires within the first conversion. The conversion after the overrange input reads the same error as the wake-up's tail without it, so the overrange input leaves nothing behind. The planted fault tests/faults/bias_vcmi_clamp_vss.patch clamps vcmi to vss instead of vdd, and the stage then draws about 67 µA with pd high at typical, which the power-down current row catches.
