@@ -138,8 +138,8 @@ CWPB  pdb   vss 3f
 
 * In power-down the summing nodes rest at vdd with vcmi. After pd falls,
 * XR3's 30 uA alone brings them down only while S lasts, about 0.15 V a
-* conversion at ss, -40 C with S in two slots and half that in one, so the
-* wake-up took 0.79 us and over 1 us. XWD, one finger of the vcmi diode,
+* conversion at ss, -40 C, and the wake-up took 0.79 us. XWD, one finger of
+* the vcmi diode,
 * carries 10 uA at vcmi's level against the 2 uA of XWS, so wd stays high.
 * With vcmi 0.26 to 0.39 V above its level over the corners, XWD falls
 * under XWS, wd drops and XWK sinks 0.3 to 0.7 mA until vcmi is back under
