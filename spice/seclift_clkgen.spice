@@ -10,7 +10,7 @@
 * 11 uA at ff, 125 C, against the 10 uA that the mode allows. pseb keeps
 * 0.15 um, because its rising edge opens the top-plate switch's pfet and
 * sets that switch's charge split: at 0.18 um the gain at typical moved by
-* -0.0037 % and the code range no longer bracketed zero there.
+* -0.0037 %, enough to take code 7 there below zero.
 
 *------------------------------------------------------------------------------
 * S: pse, then ps

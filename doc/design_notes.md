@@ -314,7 +314,7 @@ Each failure met so far is listed with its cause and fix.
 
 38. The clkgen bench loaded each phase line and its complement with equal estimated capacitors, 4.8 pF in all, and read the gaps on the true lines only (design review F3). On the stage's own switches the lines draw the charge of 1.53 pF in all at typical, from 15 fF on pse to 0.30 pF on psb, so psb's edge is 0.15 ns at typical and 0.18 ns at slow, not about 0.7 ns, and the gaps on the real load are 0.2 to 0.4 ns shorter than on the estimate because the edges are faster. The bench now drives the core, with the clock generator and the sequencer on supplies of their own, and reads every gap and lead on the true lines and on the complements. The model bench, which runs the clkgen deck for its S-to-E gap, rebuilt each deck with only the includes under benches/ and build/, so it now keeps the stage file, the parent of the core, as well.
 39. The clock generator's drivers were then sized to those loads to save power. A 1.4/0.42 µm pse driver moved the gain error at code 4, typical, from −0.002 % to +0.016 %, because the top-plate switch's channel charge splits between vcmi and the summing node in a ratio that follows the speed of pse's falling edge and the input switches' R_on. A smaller pe driver narrowed the slow corner's bracket from 0.0011 % to 0.0007 %, through the E residual. pse, pseb, pe and peb keep their drivers, and the other lines' drivers are sized to their loads (clkgen, stage and trim benches, typical and slow).
-40. With pd high at the fast corner the stage first drew 12.9 µA, 11.5 µA of it leakage through the clock generator's 0.15 µm pfets, which hold the low lines off with the whole supply across them, and 1.35 µA through the C_ch array's decoders. The output pfets of psb, pe, pl, pa and pae are now 0.18 µm long and a fifth wider, which leaks about a hundredth as much for the same drive. pseb's pfets stay at 0.15 µm, because its rising edge opens the top-plate switch's pfet: at 0.18 µm the gain error at code 4, typical, moved by −0.0037 % and typical's code 7 fell below zero.
+40. With pd high at the fast corner the stage first drew 12.9 µA, 11.5 µA of it leakage through the clock generator's 0.15 µm pfets, which hold the low lines off with the whole supply across them, and 1.35 µA through the C_ch array's decoders. The output pfets of psb, pe, pl, pa and pae are now 0.18 µm long and a fifth wider, which leaks about a hundredth as much for the same drive. pseb's pfets stay at 0.15 µm, because its rising edge opens the top-plate switch's pfet: at 0.18 µm the gain error at code 4, typical, moved by −0.0037 %, which would take typical's code 7, +0.0030 %, below zero (estimated from that shift, not run with the trim bench).
 41. With the stage powered down most nodes are held by leakage alone, and KLU found no operating point by any method. The power-down bench puts a 1e14 Ω shunt on every node (.option rshunt), which adds about 0.04 nA to the supply current. A gmin of 1e-10 also converged but added 0.06 µA.
 42. The first wake-up took 0.79 µs at slow, −40 °C, set not by the bias lines, which settle within 0.25 µs, but by the summing nodes, which rest at vdd with vcmi in power-down and which XR3's 30 µA alone lowers only while S lasts, about 0.15 V a conversion. A detector (one finger of the vcmi diode against a 2 µA copy of the reference) now drives a sink of 0.3 to 0.7 mA on vcmi while vcmi is 0.26 to 0.39 V above its level, which the 0.17 V kick of pse never reaches. It costs 3.9 µW and moves the gain error at typical by −0.00016 percentage points.
 43. The sampled-noise probe counted only the charge on C_s and C_f (design review F2), while the whole charge frozen on the summing node reaches the output, that on the OTA's input capacitance, the switches' junctions and the wiring included. The noise bench now measures the node's whole capacitance differentially with the top plates open, 2220 fF at typical against 2 × 999 fF of C_s and C_f, and weights the summing-node voltages by their ratio, 1.111.
