@@ -11,6 +11,7 @@ Seclift stage: least NMOS cascode current in E, schematic OTA
 .include build/seclift_seq.spice
 .include benches/stage_fixture.inc
 .include benches/stage_load.inc
+.include benches/stage_code.inc
 .include benches/stage_levels.inc
 .include benches/solver.inc
 

@@ -3,13 +3,13 @@
 # model_table.py -- table of model runs from a signoff sim folder
 #==============================================================================
 
-import glob
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from seclift.gain import MeasurementError    # noqa: E402
+from seclift.runs import run_folders         # noqa: E402
 from seclift.logs import figures              # noqa: E402
 
 CODES = range(8)
@@ -18,13 +18,7 @@ REQUIRED = [f"model_code{code}_pct" for code in CODES] + [
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: model_table.py SIM_FOLDER", file=sys.stderr)
-        return 2
-    folders = sorted(glob.glob(os.path.join(sys.argv[1], "spec", "model", "*")))
-    if not folders:
-        print(f"no model runs under {sys.argv[1]}", file=sys.stderr)
-        return 1
+    folders = run_folders(sys.argv, "model")
 
     codes = " | ".join(f"Code {code} (%)" for code in CODES)
     print(f"| Run | {codes} | tau, codes 0/7 (ns) | E left by the OTA, codes 0/7 (%) |")

@@ -26,8 +26,8 @@ Seclift noise: sampled and amplified noise, an estimate from .noise
 * bottom plates' own noise, which the caps follow without any change of
 * charge, and read 112 uV against 64 uV of 2kT/C.
 eq1    q1    0     inn       inp       1
-eq2    q2    q1    xcore.bsn xcore.bsp 0.5
-eq3    q     q2    xcore.bfn xcore.bfp 0.5
+eq2    q2    q1    xcore.xsamp.bsn xcore.xsamp.bsp 0.5
+eq3    q     q2    xcore.xsamp.bfn xcore.xsamp.bfp 0.5
 
 *------------------------------------------------------------------------------
 * Capacitance probes

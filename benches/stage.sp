@@ -8,6 +8,7 @@ Seclift stage: gain, function, power and E residual at mid code
 .include benches/stage_fixture.inc
 .include benches/stage_load.inc
 
+.include benches/stage_code.inc
 .include benches/stage_levels.inc
 .include benches/solver.inc
 

@@ -3,7 +3,6 @@
 # trim_table.py -- table of trim runs from a signoff sim folder
 #==============================================================================
 
-import glob
 import os
 import re
 import sys
@@ -11,6 +10,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from seclift.gain import MeasurementError    # noqa: E402
+from seclift.runs import run_folders         # noqa: E402
 from seclift.trim import read_log            # noqa: E402
 
 
@@ -20,13 +20,7 @@ def sample_key(folder):
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: trim_table.py SIM_FOLDER", file=sys.stderr)
-        return 2
-    folders = sorted(glob.glob(os.path.join(sys.argv[1], "spec", "trim", "*")), key=sample_key)
-    if not folders:
-        print(f"no trim runs under {sys.argv[1]}", file=sys.stderr)
-        return 1
+    folders = run_folders(sys.argv, "trim", key=sample_key)
 
     print("| Run | Code 0 (%) | Code 7 (%) | Chosen code | Bracket (%) | Held error (%) |")
     print("|---|---|---|---|---|---|")

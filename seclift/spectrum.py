@@ -76,3 +76,27 @@ def sndr_db(values, cycles):
     if noise <= 0.0:
         raise MeasurementError("no noise or distortion power in the record")
     return float(10.0 * np.log10(signal / noise))
+
+
+#------------------------------------------------------------------------------
+# Harmonics
+#------------------------------------------------------------------------------
+
+def harmonic_bin(cycles, order, points):
+    """Bin that a harmonic of the signal bin folds to in a record of points."""
+    folded = (int(order) * int(cycles)) % points
+    return min(folded, points - folded)
+
+
+def harmonic_dbc(values, cycles, order):
+    """Level of one harmonic against the signal, folded into the record."""
+    bins = signal_bin(values, cycles)
+    points = _record(values).size
+    index = harmonic_bin(cycles, order, points)
+    if index in (0, int(cycles)):
+        raise MeasurementError(
+            f"harmonic {order} of bin {cycles} folds onto "
+            f"{'DC' if index == 0 else 'the signal'} in {points} points")
+    if bins[index] <= 0.0:
+        return FLOOR_DBFS
+    return float(10.0 * np.log10(bins[index] / bins[int(cycles)]))

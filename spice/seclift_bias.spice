@@ -12,10 +12,18 @@
 * Reference and n mirrors
 *------------------------------------------------------------------------------
 
-XR0   ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA reference diode
-XR1   vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vbp diode
-XR2   vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=2.4 l=1    nf=2 ad=0.70 as=0.70 pd=5.96  ps=5.96   $ 10 uA into the vcp diode
-XR3   vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=7.2 l=1    nf=6 ad=2.09 as=2.09 pd=17.88 ps=17.88  $ 30 uA into the vcmi diode
+XR0a  ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 10 uA reference diode
+XR0b  ibias ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR1a  vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 10 uA into the vbp diode
+XR1b  vbp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR2a  vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 10 uA into the vcp diode
+XR2b  vcp   ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR3a  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 30 uA into the vcmi diode
+XR3b  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR3c  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR3d  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR3e  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
+XR3f  vcmi  ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 *------------------------------------------------------------------------------
 * Top loads (vbp)
@@ -61,7 +69,9 @@ XD4b  xd    vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.5  ad=0.35 as=0.35
 * 0.17 V down within 700 ns. At 20 uA the summing nodes' common mode took
 * about five conversions to settle after reset, and the first pair of the
 * trim bench read 0.0018 % off at ss; at 30 uA it reads 0.0014 % off.
-XE1   vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 nf=3 ad=0.44 as=0.44 pd=4.74  ps=4.74   $ 30 uA in strong inversion, 10 uA a finger
+XE1a  vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 30 uA in strong inversion, 10 uA a finger
+XE1b  vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XE1c  vcmi  vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 *------------------------------------------------------------------------------
 * CMFB level (vcmb)
@@ -96,17 +106,6 @@ XF7b  xf    vcmi  tf   tf   sky130_fd_pr__pfet_01v8 w=5   l=0.18 ad=1.45 as=1.45
 XCMB  vcmb  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, as a C_s unit
 
 *------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-
-CWBP  vbp   vss 5f
-CWBN  vbn   vss 5f
-CWCP  vcp   vss 5f
-CWCN  vcn   vss 5f
-CWMB  vcmb  vss 3f
-CWMI  vcmi  vss 3f
-
-*------------------------------------------------------------------------------
 * Power-down clamps (pd)
 *------------------------------------------------------------------------------
 
@@ -129,30 +128,25 @@ XPB   vbp   pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 XPC   vcp   pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ p cascode gates, 0.8 pF
 XPM   vcmi  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ summing nodes in S, 4.5 pF
 
-CWPD  pd    vss 3f
-CWPB  pdb   vss 3f
-
 *------------------------------------------------------------------------------
 * Wake-up sink (vcmi)
 *------------------------------------------------------------------------------
 
 * In power-down the summing nodes rest at vdd with vcmi. After pd falls,
 * XR3's 30 uA alone brings them down only while S lasts, about 0.15 V a
-* conversion at ss, -40 C, and the wake-up took 0.79 us. XWD, one finger of
-* the vcmi diode,
-* carries 10 uA at vcmi's level against the 2 uA of XWS, so wd stays high.
-* With vcmi 0.26 to 0.39 V above its level over the corners, XWD falls
-* under XWS, wd drops and XWK sinks 0.3 to 0.7 mA until vcmi is back under
-* that point. The pse kick of 0.17 V leaves wd above 1.5 V. XWP holds wd
-* high while pd is high, since XWS is off then and vcmi at vdd.
-XWD   wd    vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.44 as=0.44 pd=3.88 ps=3.88  $ one vcmi diode finger, 10 uA at vcmi's level
-XWS   wd    ibias vss  vss  sky130_fd_pr__nfet_01v8 w=0.48 l=1    ad=0.14 as=0.14 pd=1.54 ps=1.54  $ 2 uA, a fifth of the reference
+* conversion at ss, -40 C, and the wake-up took 0.79 us. XWD, 2.5 times the
+* vcmi diode's width, could carry about 75 uA at vcmi's level against the
+* 5 uA of XWS, so wd stays high. With vcmi a few tenths of a volt above
+* its level, XWD falls under XWS, wd drops and XWK sinks 0.3 to 0.7 mA
+* until vcmi is back under that point. The pse kick of 0.17 V leaves
+* wd above 1.5 V. XWP holds wd high while pd is high, since XWS is off then
+* and vcmi at vdd. wd and wk carry about 20 fF of wiring as drawn, so the
+* detector runs at 5 uA to trip within one S.
+XWD   wd    vcmi  vdd  vdd  sky130_fd_pr__pfet_01v8 w=3.75 l=0.18 ad=1.09 as=1.09 pd=8.08 ps=8.08  $ 2.5 vcmi diodes, 75 uA at vcmi's level
+XWS   wd    ibias vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=1    ad=0.35 as=0.35 pd=2.98 ps=2.98  $ 5 uA, one reference finger
 XWP   wd    pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
 XWIP  wk    wd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
 XWIN  wk    wd    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as the clamps
 XWK   vcmi  wk    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 mA at ss, 4.5 pF by 0.8 V a slot of S
-
-CWWD  wd    vss 2f
-CWWK  wk    vss 2f
 
 .ends seclift_bias

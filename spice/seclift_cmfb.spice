@@ -63,14 +63,4 @@ XRP   outp vcm  ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ takes the 
 XRN   outn vcm  ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ takes the OTA's common-mode error current
 XRC   cmc  vcmb ps   psb  vdd vss seclift_tg wn=4 wp=9 nfn=1 nfp=1  $ about 0.39 pF of sink gates on cmc, 1.4 ns at slow
 
-*------------------------------------------------------------------------------
-* Wire load estimates
-*------------------------------------------------------------------------------
-
-CWC   cmc  vss  4f
-CWAP  rap  vss  2f
-CWBP  rbp  vss  2f
-CWAN  ran  vss  2f
-CWBN  rbn  vss  2f
-
 .ends seclift_cmfb

@@ -190,15 +190,22 @@ The runs sum to 149 minutes, and the planted faults took 208 s more, the power-d
 
 ## 6 Drawn core
 
-The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl, one Magic session that places the kit's device generators at explicit coordinates and wires them on straight tracks. `make layout` writes build/layout/CELL.gds, and the script exits non-zero if Magic's DRC count of any cell is not zero or if any net's capacitor units are not centred on their array. Each cell has a configuration of kind analog with the three corners and one bench on the extracted netlist. The table below is from `signoff run` on each configuration of this release.
+Six analog blocks are drawn: the OTA, the C_ch array, C_LS with its switches, the sampling network (C_s, C_f and their switches), the CMFB and the bias block. Each has its own script in layout/, which places the kit's device generators at explicit coordinates and wires them on straight tracks, with the helpers they share in layout/seclift_helpers.tcl. `make layout` runs one Magic session a cell and writes build/layout/CELL.gds. A script exits non-zero if Magic's DRC count is not zero, and the C_ch array's script also if any net's capacitor units are not centred on their array. Each cell has a configuration of kind analog with the three corners and one bench on the extracted netlist. The clock generator and the sequencer are not drawn, and the wiring between the cells is still an estimate in seclift_core. The table below is from `signoff run` on each configuration in the clean-clone CI run of this release.
 
 | Cell | Area (µm²) | Matching | LVS | Row, typical / slow / fast (extracted) |
 |---|---|---|---|---|
 | seclift_ota | 3493 | pair as a cross-quad of 15-finger halves with end dummies, sinks swapped row by row, both halves mirrored, xp and xn trunks of equal length (91 fF each) | 13 devices, 13 ports | ota_gain 54.53 / 54.62 / 53.89 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF in a 10 × 6 array with a dummy ring, every net point-symmetric, bit wiring scaled with weight | 86 devices, 12 ports | chch_steps 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
 | seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with a dummy ring, switches beside their plates, a 2 µm neutralising MIM on each side above the output short, their risers nested | 36 devices, 13 ports | cls_match 0.050 / 0.045 / 0.062 % (at most 0.5) |
+| seclift_samp | 19839 | C_s, C_f, C_f, C_s in one row, the sides mirrored about the centre, a ring of dummies tied to vss, summing nodes on metal4 up the middle of their side, bottom-plate switches under their plates | 24 devices, 16 ports | samp_ratio −0.0000013 / −0.0000042 / −0.0000011 % (within ±0.002) |
+| seclift_cmfb | 1231 | refresh and sense units alternating P N P N, the sense pair mirrored about the cmc riser on the centre line, every switch in one finger | 26 devices, 11 ports | cmfb_share 0.426 / 0.490 / 0.392 (at least 0.35) |
+| seclift_bias | 3842 | every device a lone finger in the OTA's finger widths, the n mirror outputs interdigitated about the reference diode, replica sinks about their cascode, the wake-up detector at the channel end of its rows | 54 devices, 10 ports | bias_levels within 0.0005 mV of the schematic, supply current within 0.0000002 % (at most 2 mV and 1 %) |
 
-The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 150 fF, and the n side 0.3 % above the p side, because the xp bar crosses the bottom dummy row. C_LS extracts at 1.086 pF per side at typical, of which 75 fF lies from the top plate to its own output in parallel with the unit capacitors. Each OTA output has 11.6 fF to its own output node, which the neutralising MIM cancels to within 1.6 fF (section 2.3). Plots: doc/layout_seclift_ota.png, doc/layout_seclift_chch.png and doc/layout_seclift_cls.png, made by `make layout-png`.
+The extracted C_u of the C_ch array is 158 fF at typical, 5 % above the drawn 150 fF, and the n side 0.3 % above the p side, because the xp bar crosses the bottom dummy row. C_LS extracts at 1.086 pF per side at typical, of which 75 fF lies from the top plate to its own output in parallel with the unit capacitors. Each OTA output has 11.6 fF to its own output node, which the neutralising MIM cancels to within 1.6 fF (section 2.3).
+
+Magic's extraction rules count the metal4 that covers a MIM's top plate as metal3 to metal4 overlap with the bottom plate, 44 fF on each 1 pF unit, although the plate shields it. C_s and C_f therefore extract at 1.043 pF each at typical. The excess is equal on every unit, so the gain ratio does not move, but the stage benches see about 4 % more capacitance on C_s and C_f than the silicon would have, which is pessimistic for settling and optimistic by about 2 % for the sampled noise. The only couplings into a summing node are its own C_s and C_f bottom plates (44.05 fF each, equal), vcmi (3.6 fF), vss (11.7 fF) and the top-plate switch's gates (0.7 fF), so samp_ratio stays within 0.000005 % of 2. The samp_ratio bench drives the two sides differentially, so that a coupling from one side into the other's summing node would count with its sign in the stage.
+
+On the CMFB, cmc carries 18.5 fF of wiring, of which about 9 fF goes to outp, outn and the refresh plates and raises the share, so the drawn share is above the schematic's. In the bias block the lines carry 28 to 38 fF each and vcmb 79 fF, most of it on the trunks of the routing channel. The wake-up detector's wd and wk carry 20 and 14 fF, against the 2 fF that the schematic estimated, and this set its current (section 10, item 45). Plots: doc/layout_seclift_*.png, made by `make layout-png`.
 
 ## 7 Power
 
@@ -316,8 +323,13 @@ Each failure met so far is listed with its cause and fix.
 39. The clock generator's drivers were then sized to those loads to save power. A 1.4/0.42 µm pse driver moved the gain error at code 4, typical, from −0.002 % to +0.016 %, because the top-plate switch's channel charge splits between vcmi and the summing node in a ratio that follows the speed of pse's falling edge and the input switches' R_on. A smaller pe driver narrowed the slow corner's bracket from 0.0011 % to 0.0007 %, through the E residual. pse, pseb, pe and peb keep their drivers, and the other lines' drivers are sized to their loads (clkgen, stage and trim benches, typical and slow).
 40. With pd high at the fast corner the stage first drew 12.9 µA, 11.5 µA of it leakage through the clock generator's 0.15 µm pfets, which hold the low lines off with the whole supply across them, and 1.35 µA through the C_ch array's decoders. The output pfets of psb, pe, pl, pa and pae are now 0.18 µm long and a fifth wider, which leaks about a hundredth as much for the same drive. pseb's pfets stay at 0.15 µm, because its rising edge opens the top-plate switch's pfet: at 0.18 µm the gain error at code 4, typical, moved by −0.0037 %, which would take typical's code 7, +0.0030 %, below zero (estimated from that shift, not run with the trim bench).
 41. With the stage powered down most nodes are held by leakage alone, and KLU found no operating point by any method. The power-down bench puts a 1e14 Ω shunt on every node (.option rshunt), which adds about 0.04 nA to the supply current. A gmin of 1e-10 also converged but added 0.06 µA.
-42. The first wake-up took 0.79 µs at slow, −40 °C, set not by the bias lines, which settle within 0.25 µs, but by the summing nodes, which rest at vdd with vcmi in power-down and which XR3's 30 µA alone lowers only while S lasts, about 0.15 V a conversion. A detector (one finger of the vcmi diode against a 2 µA copy of the reference) now drives a sink of 0.3 to 0.7 mA on vcmi while vcmi is 0.26 to 0.39 V above its level, which the 0.17 V kick of pse never reaches. It costs 3.9 µW and moves the gain error at typical by −0.00016 percentage points.
+42. The first wake-up took 0.79 µs at slow, −40 °C, set not by the bias lines, which settle within 0.25 µs, but by the summing nodes, which rest at vdd with vcmi in power-down and which XR3's 30 µA alone lowers only while S lasts, about 0.15 V a conversion. A detector (a pfet on vcmi as wide as the vcmi diode against a 2 µA copy of the reference, both changed in item 45) now drives a sink of 0.3 to 0.7 mA on vcmi while vcmi is 0.26 to 0.39 V above its level, which the 0.17 V kick of pse never reaches. It costs 3.9 µW and moves the gain error at typical by −0.00016 percentage points.
 43. The sampled-noise probe counted only the charge on C_s and C_f (design review F2), while the whole charge frozen on the summing node reaches the output, that on the OTA's input capacitance, the switches' junctions and the wiring included. The noise bench now measures the node's whole capacitance differentially with the top plates open, 2220 fF at typical against 2 × 999 fF of C_s and C_f, and weights the summing-node voltages by their ratio, 1.111.
+44. The bias block's multi-finger devices (the reference diode and its n mirrors with two and six fingers, the vcmi diode with three) are drawn as lone fingers, and the kit's models read a lone finger differently from a finger of a multi-finger device. The schematic now writes every finger as its own instance, so that it says what is drawn. At typical the levels did not move, but vcmi moved by −7.0 mV at slow and +6.1 mV at fast, and the bias current by −0.45 % and +0.32 % (bias_levels bench on the schematic, before and after).
+45. With the bias block drawn the wake-up sink no longer fired at slow. wd and wk carry 19 and 14 fF of wiring as drawn, against the 2 fF estimated, and the detector's 2 µA took longer than one S to pull wd down, so vcmi brought the summing nodes down at XR3's 30 µA alone. The wake-up took 0.79 µs, and the power-down bench's record at slow held only one settled conversion ahead of its overrange input, so pd_wake and pd_overrange could not be read. The detector now runs at 5 µA (one reference finger) and its pfet is 2.5 times wider, which keeps the ratio that sets the trip point, and the detector's devices sit at the channel end of their rows. The wake-up now takes 0.39 µs at slow and 0.29 µs at typical and fast (`signoff sim signoff/seclift.toml powerdown --corner typical,slow,fast`), as before the block was drawn, and the change costs 3.2 µA.
+46. The detector pfet's comment called it one finger of the vcmi diode carrying 10 µA, while it was as wide as the whole diode. The comment now gives its width and current.
+47. The first samp_ratio bench drove both sides in phase, so a coupling from one side's input or output into the other side's summing node would have counted with the wrong sign. It now drives them differentially. The drawn cell has no such coupling, and the figure did not move.
+48. The two planted faults in the bias block patched the schematic alone. With the block drawn the stage benches simulate its extracted netlist, so such a patch no longer reaches them. Each fault now changes the schematic and the layout script together, as a slip in the design would, and the configuration rebuilds the layout before the fault's run.
 
 ## 11 Model
 
