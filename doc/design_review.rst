@@ -223,7 +223,7 @@ the power-down mode and the whole stage drawn.
      - Every bit is built from units of C_u/2, so bit 0 has two units per
        side. The layout script refuses an array in which any net's units are
        not centred on the array.
-     - make layout (layout/seclift_layout.tcl exits non-zero).
+     - make layout (layout/seclift_chch.tcl exits non-zero).
    * - F1
      - Review row R4 names a figure, branch_min_ua, that the stage bench
        never computed, so the check it cites was not made.
@@ -281,9 +281,14 @@ the power-down mode and the whole stage drawn.
      - No bench tracks a moving input, and at slow the sampling switch's
        R_on varies from 115 to 701 Ω over the signal range.
      - A datasheet figure missing
-     - Not fixed in this release. The tracked-sine bench runs with the
-       sampling network drawn, in the release that draws it.
-     - None yet.
+     - benches/tracking.sp converts a full-scale sine over 32 coherent
+       conversions on the stage with the sampling network drawn, and
+       benches/tracking_post.py reads HD2, HD3 and SNDR from the held
+       outputs. HD3 stays under −74 dBc up to 4.25 MHz at typical and
+       0.26 MHz at slow, −40 °C, stated in the datasheet, section 3. The
+       switch itself is unchanged, since a bootstrapped switch does not fit
+       the power margin.
+     - make tracking; design notes, section 15; tests/test_tracking.py.
    * - F7
      - The switch_ron row ran at −40 °C only.
      - A row unchecked at one temperature end

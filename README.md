@@ -84,7 +84,7 @@ The stage's pins are listed below.
 
 ## 4 Building and testing
 
-The project needs ngspice (with libngspice), Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Python 3 with NumPy and pytest (and its klayout module for the layout plots, and matplotlib for the datasheet plots), the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice, and runs layout/seclift_layout.tcl, which draws the three cells into build/layout/. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine, and runs `signoff run` on each configuration in signoff/: seclift.toml for the stage, its model, logic and flow, and one for each drawn cell. `make crossings`, `make mismatch`, `make scans`, `make linearity` and `make branches` run the recorded sweeps outside CI.
+The project needs ngspice (with libngspice), Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Python 3 with NumPy and pytest (and its klayout module for the layout plots, and matplotlib for the datasheet plots), the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. `make build` synthesises the sequencer to kit cells and writes build/seclift_seq.spice, and runs one Magic script a cell in layout/ (with the helpers they share in layout/seclift_helpers.tcl), which draw the six drawn cells into build/layout/. `make test` runs the tests of the measurement code (`python3 -m pytest -q tests`). `make signoff` runs `signoff run signoff/seclift.toml`, whose last line is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending. One bench at one corner is run with `make bench BENCH=stage CORNER=typical`. `bash .ci/run` does all of this on a fresh machine, and runs `signoff run` on each configuration in signoff/: seclift.toml for the stage, its model, logic and flow, and one for each drawn cell. `make crossings`, `make mismatch`, `make tracking`, `make scans`, `make linearity` and `make branches` run the recorded sweeps outside CI, and `make bias-table` remakes the schematic levels that the bias layout's row compares with.
 
 ## 5 Documents
 

@@ -102,6 +102,19 @@ The stage bench's figures at each corner and temperature end, at code 4, are giv
 
 The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.035 % at every corner. At slow, −40 °C the cause is headroom at the ends of the swing rather than bandwidth. doc/design_notes.md, sections 2.6 and 2.7, measures the share and records six attempts at the row. The one that met it doubled the held error at slow, 125 °C, so none is built.
 
+Every bench above holds the input still while the input switches are closed, as a multiplexed telemetry input does between channels, so S settles fully. A moving input is tracked through the sampling switch, whose R_on varies with the signal, and this sets a distortion that grows with the input frequency. `make tracking` converts a full-scale sine (±0.4 V differential) over 32 coherent conversions on the stage with the sampling network drawn, and reads the harmonics from an FFT of the held outputs. ngspice's devices are silent in a transient, so the SNDR below holds distortion only, without the stage's noise. The table below is from its run on this release at code 4.
+
+| Corner | Input (MHz) | HD3 (dBc) | SNDR, no noise (dB) |
+|---|---|---|---|
+| Typical, 27 °C | 0.31 | −96.6 | 96.2 |
+| Typical, 27 °C | 0.94 | −87.1 | 86.7 |
+| Typical, 27 °C | 4.69 | −73.2 | 72.8 |
+| Slow, −40 °C | 0.31 | −72.2 | 72.0 |
+| Slow, −40 °C | 0.94 | −62.7 | 62.5 |
+| Slow, −40 °C | 4.69 | −49.0 | 48.8 |
+
+HD3 rises by 20 dB a decade of input frequency at both corners. HD3 stays under −74 dBc up to 4.25 MHz at typical, 27 °C, interpolated between the measured points, and up to 0.26 MHz at slow, −40 °C, extrapolated at the measured slope below the lowest point. A moving input above these frequencies should be held by a track-and-hold ahead of the stage, or the stage needs a bootstrapped input switch, which the power margin does not hold today.
+
 ## 4 Trim
 
 The code trims the charge balance of the level shift. At the end of L the output falls short of twice the input by (1 + λ)/G², with G = Aβ and λ = [(C_s + C_IN)β + C_L − C_ch(A_xβ − 1)]/C_LS, so each code step moves the gain error by C_u(A_xβ − 1)/(C_LS·G²). The coupling that each OTA output keeps to its own output node adds C_a/(C_LS·G), and a 9.2 fF MIM from each output node to the other side's OTA output cancels all but about 1.7 fF of it. The block analysis behind this is in doc/design_notes.md, sections 2.2 and 2.3.
@@ -203,19 +216,30 @@ The flow times rst_n and pd as released in the clock domain, so the circuit that
 
 ## 10 Layout
 
-The OTA, the C_ch array and C_LS with its switches are drawn by layout/seclift_layout.tcl from Magic's device generators, in common centroid, at explicit coordinates with straight wires. Each passes Magic's DRC, the PDK's KLayout deck and LVS in a configuration of its own, with one bench on its extracted netlist.
+Six analog cells are drawn from Magic's device generators at explicit coordinates with straight wires, each by its own script in layout/ with the helpers they share in layout/seclift_helpers.tcl. Each passes Magic's DRC, the PDK's KLayout deck and LVS in a configuration of its own, with one bench on its extracted netlist. The clock generator and the sequencer are not drawn, and the wiring between the cells is an estimate. The table below gives each cell's row from its configuration's `signoff run` in the CI run.
 
-| Cell | Area (µm²) | Matching | Row on the extracted cell in the CI run, typical / slow / fast |
+| Cell | Area (µm²) | Matching | Row on the extracted cell, typical / slow / fast |
 |---|---|---|---|
 | seclift_ota | 3493 | input pair as a cross-quad with end dummies, sinks, cascodes and loads mirrored about the centre line | open-loop gain 54.53 / 54.62 / 53.89 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF, every net point-symmetric, dummy ring | step error 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
 | seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with dummies, neutralising MIMs | side match 0.050 / 0.045 / 0.062 % (at most 0.5) |
+| seclift_samp | 19839 | C_s, C_f, C_f, C_s in one row, the sides mirrored, dummy ring | gain ratio against 2: −0.0000013 / −0.0000042 / −0.0000011 % (within ±0.002) |
+| seclift_cmfb | 1231 | sense and refresh units alternating between the sides, cmc on the centre line | share of the output common mode at cmc: 0.426 / 0.490 / 0.392 (at least 0.35) |
+| seclift_bias | 3842 | lone fingers in the OTA's widths, mirrors interdigitated about the reference | worst line against the schematic: 0.0003 / 0.0003 / 0.0005 mV (at most 2) |
+
+Magic's rules count the metal4 over each MIM's top plate as overlap with the bottom plate, so C_s and C_f extract 4 % high (1.043 pF at typical). The excess is equal on every unit and leaves the gain ratio unchanged.
 
 ![Drawn OTA](layout_seclift_ota.png)
 
 ![Drawn C_ch array](layout_seclift_chch.png)
 
 ![Drawn C_LS](layout_seclift_cls.png)
+
+![Drawn sampling network](layout_seclift_samp.png)
+
+![Drawn CMFB](layout_seclift_cmfb.png)
+
+![Drawn bias block](layout_seclift_bias.png)
 
 ## 11 What is not covered
 

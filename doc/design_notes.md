@@ -414,3 +414,18 @@ The table below is from the power-down bench on the extracted core, at typical i
 | Fast, 125 °C | 8.00 | 14.4 | 0.29 | 0.146 |
 
 At the fast corner most of the current is leakage through the clock generator's drivers and the C_ch array's decoders (section 10, item 40). The bias lines reach 90 % of their levels within 4 ns (ibias), 47 ns (vcp), 97 ns (vbp), 134 ns (vbn and vcn) and 233 ns (vcmb) at slow. The summing nodes set the wake-up, and the sink last fires within the first conversion. The conversion after the overrange input reads the same error as the wake-up's tail without it, so the overrange input leaves nothing behind. The planted fault tests/faults/bias_vcmi_clamp_vss.patch clamps vcmi to vss instead of vdd, and the stage then draws about 67 µA with pd high at typical, which the power-down current row catches.
+
+## 15 Tracked input
+
+The stage and trim benches step the input while the input switches are open, so S always starts from a settled input. benches/tracking.sp instead drives a full-scale differential sine (±0.4 V) through 50 Ω for 34 conversions at code 4, with the sampling network drawn, and benches/tracking_post.py takes the held outputs of the last 32, read as the stage bench reads them, into an FFT. The input makes 1, 3 or 15 cycles in the record (0.31, 0.94 and 4.69 MHz), so the record is coherent and HD3 folds onto bins 3, 9 and 13. ngspice's devices make no noise in a transient, so the SNDR is distortion alone. The table below is `make tracking` on this release (benches/tracking.toml, typical at 27 °C and slow at −40 °C), and benches/tracking_table.py finds the frequency at which HD3 reaches −74 dBc on a straight line in log frequency.
+
+| Corner | Input (MHz) | HD2 (dBc) | HD3 (dBc) | SNDR (dB) |
+|---|---|---|---|---|
+| Typical, 27 °C | 0.31 | −137.7 | −96.6 | 96.2 |
+| Typical, 27 °C | 0.94 | −137.4 | −87.1 | 86.7 |
+| Typical, 27 °C | 4.69 | −134.1 | −73.2 | 72.8 |
+| Slow, −40 °C | 0.31 | −119.5 | −72.2 | 72.0 |
+| Slow, −40 °C | 0.94 | −120.3 | −62.7 | 62.5 |
+| Slow, −40 °C | 4.69 | −109.6 | −49.0 | 48.8 |
+
+HD3 rises by 19.6 to 20.0 dB a decade at both corners, as a signal-dependent R_on in series with the sampling capacitance predicts. It reaches −74 dBc at 4.25 MHz at typical (interpolated) and at 0.26 MHz at slow, −40 °C, extrapolated below the lowest point at the slope measured between 0.31 and 0.94 MHz. Every HD3 is 0.8 to 1.3 dB above the sine run of the schematic stage that design review F6 quotes (−64 and −50 dBc at 0.94 and 4.69 MHz at slow, −88 and −74 dBc at typical). The 4 % that the drawn C_s and C_f extract above their drawn value (section 6) accounts for about 0.35 dB of it. At slow the sampling switch's R_on runs from 115 to 701 Ω over the signal range (section 3), so a moving input at that corner needs a bootstrapped input switch, which the present power margin does not hold, or a track-and-hold ahead of the stage.
