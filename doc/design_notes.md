@@ -239,43 +239,43 @@ In the first run the loop bench stopped at ss_high, 125 °C, with the output com
 
 ## 9 Mismatch sweep
 
-The table below is `make mismatch` on this release: the trim bench over 30 fixed-seed mismatch samples at typical, with the trim point and the point both at 27 °C and 1.8 V, on the extracted core (OTA, C_ch array and C_LS as drawn, with the other blocks as schematics). The first line is the run without mismatch. benches/trim_table.py writes the table from the runs' logs.
+The table below is `make mismatch` on this release: the trim bench over 30 fixed-seed mismatch samples at typical, with the trim point and the point both at 27 °C and 1.8 V, with the six drawn cells extracted and the clock generator and sequencer as schematics. The first line is the run without mismatch. benches/trim_table.py writes the table from the runs' logs.
 
 | Run | Code 0 (%) | Code 7 (%) | Chosen code | Bracket (%) | Held error (%) |
 |---|---|---|---|---|---|
-| typical_temp_27.0 | -0.0054 | +0.0026 | 5 | +0.0026 | -0.0002 |
-| typical_temp_27.0_sample_1 | -0.0203 | -0.0112 | 7 | -0.0112 | -0.0107 |
-| typical_temp_27.0_sample_2 | -0.0127 | -0.0036 | 7 | -0.0036 | -0.0031 |
-| typical_temp_27.0_sample_3 | -0.0015 | +0.0085 | 1 | +0.0015 | -0.0007 |
-| typical_temp_27.0_sample_4 | +0.0078 | +0.0172 | 0 | -0.0078 | +0.0078 |
-| typical_temp_27.0_sample_5 | -0.0161 | -0.0091 | 7 | -0.0091 | -0.0087 |
-| typical_temp_27.0_sample_6 | -0.0036 | +0.0043 | 3 | +0.0036 | -0.0006 |
-| typical_temp_27.0_sample_7 | +0.0050 | +0.0124 | 0 | -0.0050 | +0.0050 |
-| typical_temp_27.0_sample_8 | -0.0155 | -0.0078 | 7 | -0.0078 | -0.0073 |
-| typical_temp_27.0_sample_9 | -0.0108 | -0.0042 | 7 | -0.0042 | -0.0037 |
-| typical_temp_27.0_sample_10 | -0.0049 | +0.0040 | 4 | +0.0040 | -0.0002 |
-| typical_temp_27.0_sample_11 | -0.0047 | +0.0035 | 4 | +0.0035 | -0.0005 |
-| typical_temp_27.0_sample_12 | -0.0167 | -0.0078 | 7 | -0.0078 | -0.0073 |
-| typical_temp_27.0_sample_13 | +0.0050 | +0.0131 | 0 | -0.0051 | +0.0051 |
-| typical_temp_27.0_sample_14 | -0.0027 | +0.0057 | 2 | +0.0027 | -0.0009 |
-| typical_temp_27.0_sample_15 | +0.0053 | +0.0138 | 0 | -0.0053 | +0.0053 |
-| typical_temp_27.0_sample_16 | -0.0130 | -0.0040 | 7 | -0.0040 | -0.0034 |
-| typical_temp_27.0_sample_17 | -0.0223 | -0.0139 | 7 | -0.0139 | -0.0134 |
-| typical_temp_27.0_sample_18 | -0.0301 | -0.0209 | 7 | -0.0209 | -0.0204 |
-| typical_temp_27.0_sample_19 | -0.0231 | -0.0157 | 7 | -0.0157 | -0.0153 |
-| typical_temp_27.0_sample_20 | -0.0217 | -0.0143 | 7 | -0.0143 | -0.0139 |
-| typical_temp_27.0_sample_21 | -0.0124 | -0.0036 | 7 | -0.0036 | -0.0031 |
-| typical_temp_27.0_sample_22 | +0.0051 | +0.0123 | 0 | -0.0051 | +0.0051 |
-| typical_temp_27.0_sample_23 | +0.0034 | +0.0116 | 0 | -0.0034 | +0.0034 |
-| typical_temp_27.0_sample_24 | -0.0123 | -0.0047 | 7 | -0.0047 | -0.0042 |
-| typical_temp_27.0_sample_25 | -0.0019 | +0.0064 | 2 | +0.0019 | -0.0001 |
-| typical_temp_27.0_sample_26 | -0.0145 | -0.0062 | 7 | -0.0062 | -0.0058 |
-| typical_temp_27.0_sample_27 | +0.0143 | +0.0226 | 0 | -0.0143 | +0.0143 |
-| typical_temp_27.0_sample_28 | +0.0041 | +0.0129 | 0 | -0.0041 | +0.0041 |
-| typical_temp_27.0_sample_29 | -0.0058 | +0.0028 | 5 | +0.0028 | -0.0001 |
-| typical_temp_27.0_sample_30 | +0.0077 | +0.0157 | 0 | -0.0077 | +0.0077 |
+| typical_temp_27.0 | -0.0057 | +0.0034 | 4 | +0.0034 | -0.0015 |
+| typical_temp_27.0_sample_1 | +0.0039 | +0.0128 | 0 | -0.0039 | +0.0039 |
+| typical_temp_27.0_sample_2 | -0.0092 | -0.0006 | 7 | -0.0006 | -0.0002 |
+| typical_temp_27.0_sample_3 | -0.0084 | -0.0001 | 7 | -0.0000 | +0.0004 |
+| typical_temp_27.0_sample_4 | -0.0114 | -0.0013 | 7 | -0.0013 | -0.0007 |
+| typical_temp_27.0_sample_5 | +0.0060 | +0.0155 | 0 | -0.0060 | +0.0060 |
+| typical_temp_27.0_sample_6 | -0.0031 | +0.0064 | 2 | +0.0031 | -0.0014 |
+| typical_temp_27.0_sample_7 | -0.0032 | +0.0069 | 2 | +0.0032 | -0.0013 |
+| typical_temp_27.0_sample_8 | +0.0138 | +0.0257 | 0 | -0.0138 | +0.0138 |
+| typical_temp_27.0_sample_9 | -0.0016 | +0.0081 | 1 | +0.0016 | -0.0008 |
+| typical_temp_27.0_sample_10 | +0.0024 | +0.0113 | 0 | -0.0024 | +0.0024 |
+| typical_temp_27.0_sample_11 | -0.0137 | -0.0046 | 7 | -0.0046 | -0.0042 |
+| typical_temp_27.0_sample_12 | +0.0021 | +0.0114 | 0 | -0.0021 | +0.0021 |
+| typical_temp_27.0_sample_13 | +0.0029 | +0.0126 | 0 | -0.0029 | +0.0029 |
+| typical_temp_27.0_sample_14 | -0.0034 | +0.0057 | 3 | +0.0034 | -0.0003 |
+| typical_temp_27.0_sample_15 | -0.0132 | -0.0031 | 7 | -0.0031 | -0.0026 |
+| typical_temp_27.0_sample_16 | -0.0056 | +0.0031 | 5 | +0.0031 | +0.0000 |
+| typical_temp_27.0_sample_17 | +0.0129 | +0.0222 | 0 | -0.0129 | +0.0129 |
+| typical_temp_27.0_sample_18 | -0.0086 | -0.0005 | 7 | -0.0005 | -0.0000 |
+| typical_temp_27.0_sample_19 | -0.0042 | +0.0060 | 3 | +0.0042 | -0.0010 |
+| typical_temp_27.0_sample_20 | -0.0039 | +0.0054 | 3 | +0.0039 | -0.0008 |
+| typical_temp_27.0_sample_21 | -0.0132 | -0.0022 | 7 | -0.0021 | -0.0017 |
+| typical_temp_27.0_sample_22 | +0.0007 | +0.0104 | 0 | -0.0007 | +0.0007 |
+| typical_temp_27.0_sample_23 | +0.0008 | +0.0091 | 0 | -0.0008 | +0.0008 |
+| typical_temp_27.0_sample_24 | -0.0077 | +0.0012 | 6 | +0.0012 | -0.0004 |
+| typical_temp_27.0_sample_25 | -0.0011 | +0.0092 | 1 | +0.0011 | -0.0003 |
+| typical_temp_27.0_sample_26 | +0.0002 | +0.0085 | 0 | -0.0002 | +0.0002 |
+| typical_temp_27.0_sample_27 | -0.0183 | -0.0077 | 7 | -0.0077 | -0.0072 |
+| typical_temp_27.0_sample_28 | -0.0005 | +0.0079 | 0 | +0.0005 | -0.0005 |
+| typical_temp_27.0_sample_29 | -0.0167 | -0.0080 | 7 | -0.0080 | -0.0076 |
+| typical_temp_27.0_sample_30 | -0.0062 | +0.0020 | 5 | +0.0020 | -0.0010 |
 
-The code-0 error spreads from −0.030 % to +0.014 % over the samples, against a code span of about 0.008 %, so 23 of the 30 samples lie outside the range and their code sits at an end (14 at code 7, 9 at code 0). This is the capacitor mismatch of C_s against C_f that section 2.3 puts outside the trim's reach, and the held error stays at 0.020 % at most (sample 18). Every sample inside the range holds within 0.0009 %. The locked mismatch row, six samples at both temperature ends, gives 0.019 % at worst (README, section 2). On the previous release's schematic the same sweep spread from −0.020 % to +0.014 % and held within 0.014 %.
+The code-0 error spreads from −0.018 % to +0.014 % over the samples, against a code span of about 0.009 %. 19 of the 30 samples lie outside the range, so their bracket is negative and their code sits at an end (9 at code 7, 10 at code 0). They are the misses of this sweep, and each is the capacitor mismatch of C_s against C_f, which section 2.3 puts outside the trim's reach. Sample 3 misses by 0.00005 % only. The held error stays within 0.014 % (sample 8), and every sample inside the range holds within 0.0014 %. The samples differ from those of the previous release, whose netlist held the sampling network and the other undrawn blocks as schematics. There the spread was −0.030 % to +0.014 %, 23 samples lay outside and the held error stayed within 0.020 %.
 
 ## 10 Design failures
 
