@@ -1,6 +1,6 @@
-==========================
+===========================
 Seclift design review table
-==========================
+===========================
 
 1 Findings
 ==========
@@ -13,7 +13,8 @@ to D6 come from the review of the first whole circuit, and rows E1 to E5
 from the review of the plan's sections on the drawn core, the model and the
 logic. Rows F1 to F9 come from the review of the release that built the
 specification, and rows G1 to G5 from the review of the plan's sections on
-the power-down mode and the whole stage drawn.
+the power-down mode and the whole stage drawn. Rows H1 to H4 are cases that
+drawing the sampling network, the CMFB and the bias block exposed.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ the power-down mode and the whole stage drawn.
        G² halves, so a low OTA gain gives 0.06 to 0.2 % after trim.
      - Blocks the main row
      - OTA gain of 46 dB or more, PMOS input pair for a small A_x drift,
-       C_LS of 1.0 pF. The drift estimate S·|ΔA_x/A_x|/G² is recorded in the
+       C_LS of 1.0 pF. The drift estimate S·\|ΔA_x/A_x\|/G² is recorded in the
        design notes.
      - axbeta at −40, 27 and 125 °C at tt, ss and ff (design notes, section
        2). trim rows at both temperature ends.
@@ -92,7 +93,7 @@ the power-down mode and the whole stage drawn.
    * - C2
      - A signed gain error passes a maximum however low the gain falls.
      - Rows pass a failing stage
-     - gain_error_pct is 100·|gain/2 − 1| in the stage and trim benches. The
+     - gain_error_pct is 100·\|gain/2 − 1\| in the stage and trim benches. The
        signed error is kept for the code choice and bracket_pct only.
      - tests/test_gain.py and tests/test_conversion.py (gain of 1.996 reads
        0.2 %).
@@ -142,12 +143,12 @@ the power-down mode and the whole stage drawn.
    * - D4
      - E leaves 0.13 % at ss, 125 °C against the 0.02 % that R2 asks.
      - Costs margin at the slow corner
-     - E is not settled to 0.02 % at 125 °C (0.27 % at slow, 125 °C, mid
+     - E is not settled to 0.02 % at 125 °C (0.30 % at slow, 125 °C, mid
        code, extracted). The share that reaches the output was measured by
        doubling every slot: at slow, 125 °C, 0.04 of the residual at the
        trimmed code 1 (0.0019 %), and 0.11 at code 2 on an earlier state.
        The held gain error after trim on the extracted core, which contains
-       it, is within 0.035 % at every corner and
+       it, is within 0.029 % at every corner and
        temperature in this release. The project row e_residual_corners stays open in
        signoff/pending after three recorded attempts (design notes, section
        2.6).
@@ -159,9 +160,9 @@ the power-down mode and the whole stage drawn.
      - Misses the power row after extraction
      - The vcmi diode runs at 20 µA instead of 40 µA, and the vcmb replica at
        20 µA instead of 40 µA in single-finger instances, so the bias block
-       draws 0.100 mA (0.102 mA with the power-down mode's detector). The
+       draws 0.100 mA (0.105 mA with the power-down mode's detector). The
        breakdown by block is in the design notes. On the extracted core the
-       stage draws 2.087 mW in this release, 0.113 mW under the limit.
+       stage draws 2.098 mW in this release, 0.102 mW under the limit.
      - power row on the extracted stage. axbeta and clkgen currents.
    * - D6
      - Five benches were referenced by no configuration or target.
@@ -243,8 +244,9 @@ the power-down mode and the whole stage drawn.
      - The noise bench measures each summing node's whole capacitance (an
        AC current into both nodes with the top plates open) and one C_s
        unit, and weights the summing-node voltages by their ratio. At
-       typical the node holds 2220 fF against 2 × 999 fF, a weight
-       of 1.111, and the sampled term is 62.3 µV, the total 115.8 µV.
+       typical the node holds 2323 fF against 2 × 999 fF, a weight
+       of 1.162, and the sampled term is 63.6 µV, the total 117.1 µV,
+       with the sampling network drawn.
      - noise bench (noise row), datasheet section 6.
    * - F3
      - The clock generator's bench loaded each line and its complement
@@ -306,10 +308,14 @@ the power-down mode and the whole stage drawn.
    * - F9
      - The stage and trim benches were never run at the crossings.
      - CI time, crossings incomplete
-     - Not fixed in this release. The crossings are rerun once every cell
-       is drawn. CI time is kept under 35 minutes with the power-down bench
-       added.
-     - CPU table, design notes section 5.
+     - `make crossings` now runs the stage and trim benches at the four
+       crossings too, with six cells drawn. Every row of the specification
+       is met there (held error after trim within 0.022 %). The CPU table
+       is redone from the clean-clone run, which took 48.1 minutes, over
+       the 35 asked, on a machine that ran the previous release's stage
+       bench at about 0.6 times the speed of its own CI run. The extracted
+       cells cost about 6 % a run. CI time is not fixed here.
+     - make crossings; design notes, sections 5 and 8.
    * - G1
      - A running clk costs more than a microampere through the sequencer's
        flip-flops, so a power-down row with clk running would fail.
@@ -361,3 +367,34 @@ the power-down mode and the whole stage drawn.
        transient of 1.11 µs at typical, slow and fast only, and the planted
        fault reruns it once.
      - CPU table, design notes section 5.
+   * - H1
+     - The wake-up detector's wd and wk carry 20 and 14 fF of wiring as
+       drawn, against 2 fF estimated, so at 2 µA the detector did not trip
+       within one S at slow and the sink never fired.
+     - Breaks a project row (pd_wake could not be read)
+     - The detector runs at 5 µA with its pfet 2.5 times wider, the same
+       trip point, and its devices sit at the channel end of their rows.
+       The wake-up is 0.39 µs at slow.
+     - powerdown bench, pd_wake and pd_overrange; design notes, section
+       10, item 45.
+   * - H2
+     - The bias block's planted faults patched the schematic alone, which
+       no stage bench simulates once the block is drawn.
+     - A planted fault that no longer reaches its row
+     - Each fault now changes the schematic and the layout script together
+       and rebuilds the layout before its run.
+     - The two bias faults in signoff/seclift.toml.
+   * - H3
+     - The bias block's multi-finger devices are drawn as lone fingers,
+       which the PDK's models read differently, so the schematic and the
+       extraction would disagree by up to 7 mV on vcmi.
+     - The bias row would compare unlike circuits
+     - Every finger is written as its own instance in the schematic.
+     - bias_levels row in signoff/seclift_bias.toml (within 0.0005 mV).
+   * - H4
+     - The gain-ratio bench drove both sides in phase, so a coupling from
+       one side into the other's summing node would count with the wrong
+       sign.
+     - A row that could pass falsely
+     - The bench drives both sides differentially.
+     - samp_ratio row in signoff/seclift_samp.toml.

@@ -26,11 +26,11 @@ A conversion takes eight 12.5 ns slots of the 80 MHz clock. The phases are given
 | 2 to 4 | E, estimate (37.5 ns) | C_f flips to the output node and C_s goes to vcm. The OTA drives the output node through a switch, with C_LS from the output node to vcm and C_ch from the opposite folding node to the output node. |
 | 5 to 7 | L, level shift (37.5 ns) | The output switch opens and C_LS's vcm plate moves to the OTA output, so C_LS is in series and the OTA output returns to near vcm. The next stage samples on pa and opens on pae, before L ends. |
 
-The non-overlap gaps, read on the stage's own switches on the true and the complement lines, lie between 0.59 and 1.33 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench, CI run).
+The non-overlap gaps, read on the stage's own switches on the true and the complement lines, lie between 0.60 and 1.35 ns over the corners, and pse and pae lead their phases by 0.43 ns at least (clkgen bench, CI run).
 
 A telemetry ADC converts in bursts, so the stage can be powered down between them (section 6).
 
-The plot below is the stage bench of the previous release's whole run at typical and code 4 (not redrawn for this release, whose figures at that point differ by under 0.004 %), on the extracted core: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
+The plot below is the stage bench of the previous release's whole run at typical and code 4 (not redrawn for this release, whose figure at that point differs by under 0.001 %), on the extracted core of that release: the differential output against twice the input, which it follows one conversion later, and the phases. doc/plot_stage.py makes it from the bench's raw file.
 
 ![Stage bench at typical](stage_conversion.png)
 
@@ -53,54 +53,54 @@ The stage's pins are listed below.
 
 ## 3 Results
 
-The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks. The typical corner is tt at 1.8 V and 27 °C, the slow corner ss at 1.62 V with high resistors and capacitors, and the fast corner ff at 1.98 V with low ones. The source column says what netlist made each figure. "Extracted core" means the drawn OTA, C_ch array and C_LS as extracted by Magic, with the bias block, CMFB, switches, clock generator and sequencer as schematics (signoff's own table calls these "on the schematic" because not every cell is drawn).
+The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks. The typical corner is tt at 1.8 V and 27 °C, the slow corner ss at 1.62 V with high resistors and capacitors, and the fast corner ff at 1.98 V with low ones. The source column says what netlist made each figure. "Extracted core" means the six drawn cells (OTA, C_ch array, C_LS, sampling network, CMFB and bias block) as extracted by Magic, with the clock generator and sequencer as schematics and an estimate of the wiring between the cells (signoff's own table calls these "on the schematic" because not every cell is drawn).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain error after trim, code held | ≤ 0.08 % | 0.035 % | slow, 125 °C | extracted core, trim bench | met |
-| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.017 % | typical, 125 °C, sample 5 | extracted core, trim bench | met |
-| Gain error after trim, stretch | ≤ 0.04 % | 0.035 % | slow, 125 °C | extracted core, trim bench | met |
-| Code range brackets zero at the trim point | ≥ 0 % | 0.0005 % | slow | extracted core, trim bench | met |
+| Gain error after trim, code held | ≤ 0.08 % | 0.029 % | slow, 125 °C | extracted core, trim bench | met |
+| Gain error after trim, 6 mismatch samples | ≤ 0.08 % | 0.019 % | typical, 125 °C, sample 4 | extracted core, trim bench | met |
+| Gain error after trim, stretch | ≤ 0.04 % | 0.029 % | slow, 125 °C | extracted core, trim bench | met |
+| Code range brackets zero at the trim point | ≥ 0 % | 0.0022 % | slow | extracted core, trim bench | met |
 | Balancing C_ch, positive | ≥ 0 fF | 526 fF | slow, 125 °C | extracted OTA, axbeta | met |
-| Gain error before trim, code 4 | ≤ 0.3 % | 0.018 % | fast, 125 °C | extracted core, stage bench | met |
-| Function, typical | ≤ 4 mV | 0.013 mV | typical | extracted core, stage bench | met |
-| Function, every corner | ≤ 4 mV | 0.147 mV | fast, 125 °C | extracted core, stage bench | met |
-| Phase margin, level shift | ≥ 60° | 86.9° | fast, −40 °C | extracted core, loop bench | met |
-| Phase margin, estimation | ≥ 45° | 85.1° | fast, −40 °C | extracted core, loop bench | met |
-| Phase margin, common mode | ≥ 45° | 69.6° | slow, −40 °C | extracted core, loop bench | met |
-| Start-up, output common mode after three conversions | ≤ 25 mV | 1.91 mV | typical, 125 °C | extracted core, startup bench | met |
-| Power at 10 MS/s | ≤ 2.2 mW | 2.087 mW | typical | extracted core, stage bench | met |
-| Input-referred noise | ≤ 150 µV | 115.8 µV | typical | extracted core, an estimate from .noise | met |
-| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0005 pp | typical | model and extracted core | met |
-| Model against transistors, code 0 | ≤ 0.02 pp | 0.0002 pp | typical | model and extracted core | met |
-| Model against transistors, code 7 | ≤ 0.02 pp | 0.0040 pp | typical | model and extracted core | met |
+| Gain error before trim, code 4 | ≤ 0.3 % | 0.014 % | fast, 125 °C | extracted core, stage bench | met |
+| Function, typical | ≤ 4 mV | 0.015 mV | typical | extracted core, stage bench | met |
+| Function, every corner | ≤ 4 mV | 0.118 mV | fast, 125 °C | extracted core, stage bench | met |
+| Phase margin, level shift | ≥ 60° | 87.1° | fast, −40 °C | extracted core, loop bench | met |
+| Phase margin, estimation | ≥ 45° | 85.2° | fast, −40 °C | extracted core, loop bench | met |
+| Phase margin, common mode | ≥ 45° | 70.5° | slow, −40 °C | extracted core, loop bench | met |
+| Start-up, output common mode after three conversions | ≤ 25 mV | 2.99 mV | fast, −40 °C | extracted core, startup bench | met |
+| Power at 10 MS/s | ≤ 2.2 mW | 2.098 mW | typical | extracted core, stage bench | met |
+| Input-referred noise | ≤ 150 µV | 117.1 µV | typical | extracted core, an estimate from .noise | met |
+| Model against transistors, trimmed code | ≤ 0.02 pp | 0.0002 pp | typical | model and extracted core | met |
+| Model against transistors, code 0 | ≤ 0.02 pp | 0.0009 pp | typical | model and extracted core | met |
+| Model against transistors, code 7 | ≤ 0.02 pp | 0.0044 pp | typical | model and extracted core | met |
 | SNDR of the model's 12-bit pipeline, stretch | ≥ 68 dB | 73.6 dB | typical | model | met |
 | Sequencer bench, failed checks | 0 | 0 of 1634 | | RTL and synthesised netlist in Icarus | met |
 | Reset test, unknown outputs | 0 | 0 of 768 | | RTL and synthesised netlist in Icarus | met |
 | Sequencer flow, routing and DRC violations | 0 | 0 | | OpenROAD, sky130hd | met |
 | Sequencer flow, setup slack with 5 % derate | ≥ 0 ns | 7.60 ns | slow view | OpenROAD, sky130hd | met |
 | Sequencer flow, hold slack with 5 % derate | ≥ 0 ns | 0.191 ns | fast view | OpenROAD, sky130hd | met |
-| E residual, typical | ≤ 0.02 % | 0.015 % | typical | extracted core, stage bench | met |
-| E residual, every corner | ≤ 0.02 % | 0.280 % | slow, 125 °C | extracted core, stage bench | missed |
+| E residual, typical | ≤ 0.02 % | 0.018 % | typical | extracted core, stage bench | met |
+| E residual, every corner | ≤ 0.02 % | 0.303 % | slow, 125 °C | extracted core, stage bench | missed |
 | Supply current, pd high, clk stopped | ≤ 1 µA | 0.009 µA | typical | extracted core, power-down bench | met |
 | Supply current, pd high, clk stopped, hot | ≤ 10 µA | 8.0 µA | fast, 125 °C | extracted core, power-down bench | met |
 | Wake-up from power-down | ≤ 1 µs | 0.39 µs | slow, −40 °C | extracted core, power-down bench | met |
-| Error of the conversion after a ±0.6 V input | ≤ 4 mV | 0.094 mV | slow, −40 °C | extracted core, power-down bench | met |
+| Error of the conversion after a ±0.6 V input | ≤ 4 mV | 0.029 mV | slow, −40 °C | extracted core, power-down bench | met |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | schematic, switch_ron | met |
 
 The stage bench's figures at each corner and temperature end, at code 4, are given below. The E residual is what E leaves unsettled at its end, worst over the nonzero levels.
 
 | Corner | Temperature | Gain error, five levels (%) | E residual (%) | Power (mW) |
 |---|---|---|---|---|
-| Typical | −40 °C | 0.0067 | 0.0022 | 2.054 |
-| Typical | 27 °C | 0.0014 | 0.0150 | 2.087 |
-| Typical | 125 °C | 0.0087 | 0.0869 | 2.133 |
-| Slow | −40 °C | 0.0177 | 0.0402 | 1.783 |
-| Slow | 125 °C | 0.0012 | 0.2798 | 1.865 |
-| Fast | −40 °C | 0.0024 | 0.0008 | 2.329 |
-| Fast | 125 °C | 0.0180 | 0.0326 | 2.426 |
+| Typical | −40 °C | 0.0034 | 0.0027 | 2.064 |
+| Typical | 27 °C | 0.0017 | 0.0183 | 2.098 |
+| Typical | 125 °C | 0.0084 | 0.1021 | 2.144 |
+| Slow | −40 °C | 0.0099 | 0.0462 | 1.792 |
+| Slow | 125 °C | 0.0006 | 0.3030 | 1.875 |
+| Fast | −40 °C | 0.0026 | 0.0010 | 2.340 |
+| Fast | 125 °C | 0.0143 | 0.0415 | 2.439 |
 
-The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.035 % at every corner. At slow, −40 °C the cause is headroom at the ends of the swing rather than bandwidth. doc/design_notes.md, sections 2.6 and 2.7, measures the share and records six attempts at the row. The one that met it doubled the held error at slow, 125 °C, so none is built.
+The E residual misses its project row at the slow corner at 125 °C, and at typical, 125 °C. Only a small share of it reaches the output, because the level shift corrects what E leaves up to the loop gain. The held gain error after trim, which contains that share, stays within 0.029 % at every corner. At slow, −40 °C the cause is headroom at the ends of the swing rather than bandwidth. doc/design_notes.md, sections 2.6 and 2.7, measures the share and records six attempts at the row. The one that met it doubled the held error at slow, 125 °C, so none is built.
 
 Every bench above holds the input still while the input switches are closed, as a multiplexed telemetry input does between channels, so S settles fully. A moving input is tracked through the sampling switch, whose R_on varies with the signal, and this sets a distortion that grows with the input frequency. `make tracking` converts a full-scale sine (±0.4 V differential) over 32 coherent conversions on the stage with the sampling network drawn, and reads the harmonics from an FFT of the held outputs. ngspice's devices are silent in a transient, so the SNDR below holds distortion only, without the stage's noise. The table below is from its run on this release at code 4.
 
@@ -130,9 +130,9 @@ The trim bench's figures from the whole run are given below. Each corner is trim
 
 | Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) |
 |---|---|---|---|---|---|
-| Typical | −0.0050 | +0.0030 | 4 | +0.0071 | +0.0076 |
-| Slow | −0.0005 | +0.0085 | 0 | +0.0118 | −0.0352 |
-| Fast | −0.0043 | +0.0030 | 4 | −0.0021 | +0.0179 |
+| Typical | −0.0057 | +0.0034 | 4 | +0.0037 | +0.0073 |
+| Slow | −0.0022 | +0.0082 | 1 | +0.0065 | −0.0286 |
+| Fast | −0.0054 | +0.0029 | 5 | −0.0018 | +0.0179 |
 
 The two plots below were drawn from the previous release's runs and were not redrawn for this one. The first shows the gain error against the code at 27 °C at each corner, from the model's block-fed runs at each corner's own supply (`make linearity`) and from the transistor trim at codes 0 and 7 at the trim point's 1.8 V. The model carries the first-order term of the trim, about half the transistor span (section 8). The trim covers the process spread of the balance, which is what C_ch sets. It does not reach the mismatch of C_s against C_f, about 0.011 % of differential gain error at one sigma, which stays in the error budget (design notes, sections 2.3 and 9).
 
@@ -144,16 +144,16 @@ The next plot shows the held gain error against temperature, from the trim bench
 
 ## 5 Power
 
-The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta with the extracted OTA and the bias block as schematic, each on its own supply. The clock generator and sequencer figures come from the clkgen bench of the CI run, which drives the stage's own switches with the drawn cells extracted.
+The supply current by block at typical, 27 °C and 1.8 V is given below. The OTA and bias figures come from axbeta at typical and 27 °C with both blocks extracted, each on its own supply. The clock generator and sequencer figures come from the clkgen bench of the CI run, which drives the stage's own switches with the drawn cells extracted.
 
 | Block | Current | Power |
 |---|---|---|
 | OTA, tail 0.44 mA and two cascode branches of 0.28 mA (extracted) | 1.000 mA | 1.800 mW |
-| Bias block, with the 10 µA bench current and the wake-up detector | 0.102 mA | 0.184 mW |
-| Clock generator, on the stage's own switches | 0.043 mA | 0.077 mW |
+| Bias block, with the 10 µA bench current and the wake-up detector | 0.105 mA | 0.190 mW |
+| Clock generator, on the stage's own switches | 0.046 mA | 0.082 mW |
 | Sequencer at 80 MHz | 0.010 mA | 0.017 mW |
 
-The whole stage draws 2.087 mW from every supply pin at typical and code 4 (stage bench, extracted core, CI run), which leaves 0.113 mW under the limit. The blocks measured apart sum to 2.08 mW, because axbeta holds the OTA at one static level. The power-down mode's clamps draw nothing measurable, and its wake-up detector draws 2 µA.
+The whole stage draws 2.098 mW from every supply pin at typical and code 4 (stage bench, extracted core, CI run), which leaves 0.102 mW under the limit. The blocks measured apart sum to 2.09 mW, because axbeta holds the OTA at one static level. The power-down mode's clamps draw nothing measurable, and its wake-up detector draws 5 µA.
 
 ## 6 Power-down
 
@@ -164,21 +164,21 @@ The stage is powered down by asserting pd. While pd is high the sequencer is hel
 | Supply current, pd high, clk stopped | 0.009 µA | 0.0006 µA | 8.0 µA |
 | Supply current, pd high, clk at 80 MHz | 5.2 µA | 4.5 µA | 14.4 µA |
 | Wake-up, pd falling to the first conversion within 4 mV | 0.29 µs | 0.39 µs | 0.29 µs |
-| Error of the conversion after a +0.6 V input | 0.018 mV | 0.094 mV | 0.146 mV |
+| Error of the conversion after a +0.6 V input | 0.020 mV | 0.029 mV | 0.117 mV |
 
 At the fast corner most of the current is leakage through the clock generator's drivers and the C_ch array's decoders.
 
 ## 7 Noise
 
-The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the core with the phases as sources. The sampled noise is the .noise in S of the differential charge frozen on the summing nodes when pse opens, over C_s + C_f. That charge sits on C_s and C_f and also on the OTA's input capacitance, the switches' junctions and the wiring, so the summing-node voltages are weighted by the node's whole capacitance, 2220 fF at typical, over C_s + C_f, 1998 fF, both measured in the bench. The amplify noise is the .noise of the differential output in L, halved to refer it to the input. Both are integrated from 10 kHz.
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the core with the phases as sources. The sampled noise is the .noise in S of the differential charge frozen on the summing nodes when pse opens, over C_s + C_f. That charge sits on C_s and C_f and also on the OTA's input capacitance, the switches' junctions and the wiring, so the summing-node voltages are weighted by the node's whole capacitance, 2323 fF at typical, over C_s + C_f, 1998 fF, both measured in the bench. The amplify noise is the .noise of the differential output in L, halved to refer it to the input. Both are integrated from 10 kHz.
 
 | Contribution | Noise (µVrms, input-referred) |
 |---|---|
-| Sampled charge on the summing nodes | 62.3 |
-| Amplify phase, output in L | 97.6 |
-| Total, root sum of squares | 115.8 |
+| Sampled charge on the summing nodes | 63.6 |
+| Amplify phase, output in L | 98.3 |
+| Total, root sum of squares | 117.1 |
 
-The total at typical is 115.8 µVrms against the 150 µVrms limit (noise bench, extracted core). The model's pipeline excludes this noise.
+The total at typical is 117.1 µVrms against the 150 µVrms limit (noise bench, extracted core, CI run). The summing node's weight is taken against the drawn 1 pF unit, while Magic extracts C_s and C_f 4 % larger (section 10), so the sampled term reads about 4 % high. The model's pipeline excludes this noise.
 
 ## 8 Model and pipeline
 
@@ -220,7 +220,7 @@ Six analog cells are drawn from Magic's device generators at explicit coordinate
 
 | Cell | Area (µm²) | Matching | Row on the extracted cell, typical / slow / fast |
 |---|---|---|---|
-| seclift_ota | 3493 | input pair as a cross-quad with end dummies, sinks, cascodes and loads mirrored about the centre line | open-loop gain 54.53 / 54.62 / 53.89 dB (at least 46) |
+| seclift_ota | 3493 | input pair as a cross-quad with end dummies, sinks, cascodes and loads mirrored about the centre line | open-loop gain 54.53 / 54.63 / 53.88 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF, every net point-symmetric, dummy ring | step error 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
 | seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with dummies, neutralising MIMs | side match 0.050 / 0.045 / 0.062 % (at most 0.5) |
 | seclift_samp | 19839 | C_s, C_f, C_f, C_s in one row, the sides mirrored, dummy ring | gain ratio against 2: −0.0000013 / −0.0000042 / −0.0000011 % (within ±0.002) |
@@ -245,12 +245,12 @@ Magic's rules count the metal4 over each MIM's top plate as overlap with the bot
 
 The following are not covered by this release:
 
-- The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.280 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.035 %.
-- No bench tracks a moving input, so the datasheet gives no input bandwidth, and the mismatch sweep runs at typical only.
-- The power-down mode's rows run at typical, slow and fast at each corner's own temperature only.
-- The bias block, CMFB, switches, clock generator and sequencer are not drawn. Their figures are schematic figures with estimated wire loads.
-- The crossings that CI does not reach (ff at 1.62 V and 125 °C, ss at 1.98 V, passives against transistors) were run with each block's shortest bench only, not with the stage and trim benches (doc/design_notes.md, section 8).
-- The trim does not reach the capacitor mismatch of C_s against C_f. In the 30-sample sweep at typical and 27 °C on the extracted core, 23 samples lie outside the code range and hold within 0.020 % (doc/design_notes.md, section 9).
+- The E residual misses the project row of 0.02 % at every corner and temperature. It is 0.303 % at slow, 125 °C at code 4. The held gain error after trim, which contains the share that reaches the output, is within 0.029 %.
+- A moving input is tracked with HD3 under −74 dBc only up to 0.26 MHz at slow, −40 °C (section 3). The stage has no bootstrapped input switch.
+- The mismatch sweep runs at typical and 27 °C only, and the power-down mode's rows run at each corner's own temperature only.
+- The clock generator and the sequencer are not drawn, and the wiring between the drawn cells is an estimate. Their figures are schematic figures.
+- The trim does not reach the capacitor mismatch of C_s against C_f. In the 30-sample sweep at typical and 27 °C, 19 samples lie outside the code range and hold within 0.014 % (doc/design_notes.md, section 9).
 - The model lacks a code-dependent term of about 0.003 % of the transistor span, the tail of the OTA's settling at low codes, L's own settling and the stage's noise.
 - There is no on-chip search for the trim code. The code is set on pins.
 - Noise figures are estimates from .noise. ngspice has no periodic noise analysis.
+- The clean-clone CI run took 48.1 minutes, over the 35 minutes asked (doc/design_notes.md, section 5).

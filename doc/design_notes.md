@@ -48,15 +48,15 @@ C_LS now has the kit's smallest MIM (2 µm, 9.2 fF) from each output node to the
 
 ### 2.4 Trim at the corners
 
-The table below lists the trim bench's figures from the whole `signoff run signoff/seclift.toml` of this release, on the extracted core. Each point is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's supply and each temperature end.
+The table below lists the trim bench's figures from the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release, with the six drawn cells extracted. Each point is trimmed at 27 °C and 1.8 V on its own process, and the code is then held at the corner's supply and each temperature end.
 
 | Corner | Code 0 (%) | Code 7 (%) | Code | Held at −40 °C (%) | Held at 125 °C (%) | Bracket (%) |
 |---|---|---|---|---|---|---|
-| Typical | −0.00504 | +0.00295 | 4 | +0.0071 | +0.0076 | 0.0030 |
-| Slow | −0.00050 | +0.00849 | 0 | +0.0118 | −0.0352 | 0.0005 |
-| Fast | −0.00433 | +0.00295 | 4 | −0.0021 | +0.0179 | 0.0029 |
+| Typical | −0.00574 | +0.00339 | 4 | +0.0037 | +0.0073 | 0.0034 |
+| Slow | −0.00217 | +0.00815 | 1 | +0.0065 | −0.0286 | 0.0022 |
+| Fast | −0.00540 | +0.00287 | 5 | −0.0018 | +0.0179 | 0.0029 |
 
-The slow corner's balance lies just above code 0, and its trim reads code 0 about 0.0014 % high because the first pair after reset has not settled at ss (section 4), so its bracket is the smallest and its held error at 125 °C the largest, −0.035 % against the 0.04 % stretch row. In the previous release, with the clock generator's larger drivers, the slow corner chose code 1 with a bracket of 0.0010 % and held −0.028 % at 125 °C. The drivers that start E now switch a little later or with other edges, so E leaves a different residual at the slow trim point, and section 10, items 39 and 40, record how the drivers were chosen to keep the bracket. The six mismatch samples of the locked row hold within 0.017 % at both temperature ends (typical, 125 °C, sample 5).
+With the sampling network, the CMFB and the bias block drawn, the slow corner's balance moved from just above code 0 (bracket 0.0005 % in the previous release) to code 1, with a bracket of 0.0022 %, and its held error at 125 °C fell from −0.035 % to −0.029 %. A run at slow with the CMFB and a first cut of the bias block extracted and the sampling network still a schematic gave a bracket of 0.0007 % and −0.035 % at 125 °C (`signoff sim signoff/seclift.toml trim --corner slow`), so most of the move came with the sampling network's extraction. The six mismatch samples of the locked row hold within 0.019 % at both temperature ends (typical, 125 °C, sample 4).
 
 The comparison below was made on the previous release and has not been run again on this one. The trim bench and the stage bench were compared at the same code, corner, supply and temperature, with the stage bench run at each corner's chosen code (`signoff sim signoff/seclift.toml stage --corner slow --at code=1`, `--corner typical --at code=5` and `--corner fast --at code=4`). The trim bench reads one ±0.4 V pair, and the stage bench now also prints the fit over its ±0.4 V levels alone (pair_error_signed_pct), beside its five-level fit. The table below compares the trim bench's held error with that pair.
 
@@ -89,15 +89,15 @@ The E residual, what E leaves unsettled at its end, is 0.02 % or less at typical
 
 | Corner | Code | −40 °C (%) | 27 °C (%) | 125 °C (%) |
 |---|---|---|---|---|
-| Typical | 4 (trimmed) | 0.0022 | 0.0150 | 0.087 |
-| Slow | 4 | 0.040 | | 0.280 |
-| Fast | 4 (trimmed) | 0.0008 | | 0.033 |
+| Typical | 4 (trimmed) | 0.0027 | 0.0183 | 0.102 |
+| Slow | 4 | 0.046 | | 0.303 |
+| Fast | 4 | 0.0010 | | 0.041 |
 
 During E no NMOS cascode branch cuts off. On the schematic OTA, whose devices keep their names, the least cascode current over the ±0.4 V levels at slow is 117 µA at −40 °C and 121 µA at 125 °C, against the 0.44 mA tail and 0.28 mA branches (`make branches`, benches/branches.sp).
 
 The residual grows with the code, because C_ch loads E twice, and at 125 °C, because the OTA's GBW in the amplify configuration falls from 118 to 95 MHz at typical, and to 84 MHz at slow, at the same current (section 2.1). Its share at the output was measured at slow and 125 °C on the previous release's extracted core. The trim bench's sequence was run in a Python session on the netlist and header of the whole run, once at 80 MHz and once with every slot doubled (40 MHz), which leaves 0.0002 % in E. At this release's code 1 the held error moved from −0.0298 % at 40 MHz to −0.0279 % at 80 MHz, so 0.0019 % of the 0.049 % residual, about 0.04 of it, reaches the output. On the core before the bus order and reset changes of sections 2.3 and 10, at code 2, the same runs gave −0.0219 % and −0.0114 %: 0.0105 % of a 0.097 % residual, about 0.11. The runs at typical and 27 °C of section 2.2 give the same order (0.0015 % at code 0 and −0.0016 % at code 7, of opposite signs, since the part carried by C_ch changes sign across the range). The plan's estimate C_ch(A_x − g_m1/g_mc)β/C_LS gives about 1 for this case, ten times the measurement, so it is no bound. The held error after trim on the extracted core, which contains this share, is within 0.035 % at every corner and temperature in this release (section 2.4), inside both the 0.08 % row and the 0.04 % stretch row. This is the second alternative of design review D4.
 
-The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Section 2.7 names the cause at slow, −40 °C and records three further attempts from this release. The first three attempts were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
+The project row e_residual_corners, 0.02 % at every corner and temperature at mid code, stays open in signoff/pending. Section 2.7 names the cause at slow, −40 °C and records three further attempts from the previous release. The first three attempts were run at slow, 125 °C and code 2 on the schematic of an earlier state of this release (synchronous reset, vcmi at 20 µA), with `signoff sim signoff/seclift.toml stage --corner slow --at temp=125 --at code=2 --schematic` on copies of the tree, against 0.0655 % for that state:
 
 | Attempt | E residual (%) | Cost |
 |---|---|---|
@@ -109,11 +109,11 @@ None reaches 0.02 % at mid code, where the extracted core leaves 0.27 % at slow,
 
 ### 2.7 E at every corner
 
-The runs below are the stage bench at mid code on the extracted core (`signoff sim signoff/seclift.toml stage --corner CORNER --at temp=T`, on this release's tree or on copies of it where a change was tried), each read at the end of E as the E residual row reads it.
+The runs below are the stage bench at mid code on the extracted core (`signoff sim signoff/seclift.toml stage --corner CORNER --at temp=T`, on the previous release's tree or on copies of it where a change was tried), each read at the end of E as the E residual row reads it.
 
 At slow, −40 °C the OTA's GBW in the amplify configuration is higher than at typical, 27 °C (123 against 118 MHz), yet E leaves 0.038 % against 0.016 %. The cause is headroom at the ends of the swing, not bandwidth. The ±0.4 V levels leave 0.038 % and the ±0.2 V levels 0.0135 %, and the same corner and temperature at 1.8 V instead of 1.62 V leave 0.0115 %. At 1.62 V each output swings from 0.41 V to 1.21 V, and at the end of E at +0.4 V the schematic OTA's stacks sit at the edge of saturation: the low side's NMOS cascode has 0.094 V against a vdsat of 0.087 V, and the high side's PMOS load 0.208 V against 0.151 V (`--schematic`, device operating points). The large step's last millivolts then settle on the high side with a slower tail than the small-signal loop. Lowering the folding nodes by 0.11 V (the vcn triode device at 0.84 µm instead of 0.42 µm) gave the cascode room but took it from the sinks, and the residual rose to 0.048 %. The slow corner also leaves 0.088 % at 27 °C, so at 125 °C headroom and the lower GBW add up. There the triode reference's drop grows with the falling mobility, the folding nodes rise to 0.37 to 0.45 V, and the low side's NMOS cascode is left with 0.055 V.
 
-Three further attempts were made, each on a copy of this release's tree. Their figures are given in the table below, in %, with the present design for comparison. A blank was not run for that design.
+Three further attempts were made, each on a copy of the previous release's tree. Their figures are given in the table below, in %, with the present design for comparison. A blank was not run for that design.
 
 | Design | E residual at slow, −40 °C | at slow, 125 °C | at typical, 125 °C | Trim at the slow point, codes 0 and 7 | Held after trim at slow, 125 °C | Power at typical |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ Attempt 2 adds headroom at hot to attempt 1, by widening the two triode devices 
 
 Attempt 3 keeps the 8 µm top-plate switch and adds a 16/36 µm reset switch on a new phase pr. The sequencer raises pr with S and drops it at the falling clock edge inside slot 0, so it opens half a slot before the top plates sample. A bias share, a PTAT pair against a threshold that follows the reference, adds up to 13 % to the reference above a knee near 27 °C at typical. E settles to 0.0146 % at slow, 125 °C, and every bracket is positive (0.0008, 0.0047 and 0.0043 % at slow, typical and fast). The held error after trim improves at typical and fast, 125 °C (−0.0014 % and +0.0104 %), but at slow, 125 °C it doubles to −0.0546 %, past the 0.04 % stretch row. The share alone moves slow, 125 °C by −0.011 % at code 4. The trim and stage benches there disagree by 0.018 % at code 0 (−0.0546 % against −0.0367 %). Power rises by 0.017 mW, and the share's excess path, at tens of nanoamperes, would take microseconds to settle after a supply or power-down step. E exists as a row to protect the held error after trim, which this design makes worse at its worst corner, so it was not kept.
 
-None of the three is built. The row stays in signoff/pending with the present design's 0.273 % at slow, 125 °C. A fourth slot for E needs a summing-node reset whose charge does not reach the sample, and a share at hot needs its effect on the held drift trimmed out, both beyond this release.
+None of the three is built. The row stays in signoff/pending, where this release, with six cells drawn, leaves 0.303 % at slow, 125 °C (section 2.6). A fourth slot for E needs a summing-node reset whose charge does not reach the sample, and a share at hot needs its effect on the held drift trimmed out, both beyond this release.
 
 ## 3 Switch on-resistance
 
@@ -170,23 +170,23 @@ The stage, trim, startup and loop benches solve with KLU instead of ngspice's de
 
 ## 5 CPU time
 
-The table below lists the runs of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, nothing else running), on the extracted core. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for about half its time.
+The table below lists the runs of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, nothing else running), with the six drawn cells extracted. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for about half its time.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 3.8 min | 69.1 min |
-| stage | 7 | 2.8 min | 19.3 min |
-| startup | 6 | 2.9 min | 17.1 min |
-| loop | 6 | 2.5 min | 15.2 min |
-| powerdown | 3 | 4.5 min | 13.5 min |
-| clkgen | 3 | 1.4 min | 4.3 min |
-| noise | 1 | 3.8 min | 3.8 min |
-| model | 1 | 3.3 min | 3.3 min, about 5 CPU minutes |
-| axbeta | 6 | 0.36 min | 2.2 min |
-| flow | 1 | 1.5 min | 1.5 min, on two cores |
+| trim | 18 | 7.5 min | 135.7 min |
+| stage | 7 | 6.0 min | 41.7 min |
+| loop | 6 | 6.2 min | 37.3 min |
+| startup | 6 | 5.1 min | 30.3 min |
+| powerdown | 3 | 7.4 min | 22.2 min |
+| clkgen | 3 | 2.6 min | 7.8 min |
+| noise | 1 | 6.4 min | 6.4 min |
+| model | 1 | 5.9 min | 5.9 min, about 9 CPU minutes |
+| axbeta | 6 | 0.64 min | 3.8 min |
+| flow | 1 | 2.1 min | 2.1 min, on two cores |
 | switch_ron and logic | 3 | under 0.1 min | 0.1 min |
 
-The runs sum to 149 minutes, and the planted faults took 208 s more, the power-down fault's run the longest of them. The whole CI run took 25.3 minutes of wall time and 154 CPU minutes, under the 35 asked. The power-down bench adds three runs and one fault run, and the clkgen bench, which now drives the stage's own core, takes 1.4 minutes a run instead of 0.3. The trim runs are shorter than in the previous release's table (5.7 minutes each), because the previous run shared its cores with another process for part of the time. The drawn cells' three configurations run beside the stage's and end within its first minutes.
+The runs sum to 293 minutes, and the planted faults took 370 s more, after the runs. The whole CI run took 48.1 minutes of wall time, over the 35 asked. Every run took about twice as long as in the previous release's table (25.3 minutes in all), and most of that is the machine. On the same machine on the same day, the previous release's stage bench took 4.50 minutes a run and this release's 4.77 minutes, in one `signoff sim signoff/seclift.toml stage --corner typical` of each side by side on 6 of the 8 cores, against 2.8 minutes a run in the previous release's CI with all 8 cores busy. The six extracted cells thus cost about 6 % a run, and this machine ran at about 0.6 times the speed of the one that measured the previous release, or slower, since that CI run loaded all 8 cores. Scaled by that ratio, this run would have taken about 30 minutes there, an estimate that was not measured. The bias block's two planted faults now rebuild the layout before their rows, and the power-down fault's single run at typical is the longest of the faults. The six cells' own configurations run beside the stage's and end within its first minutes.
 
 ## 6 Drawn core
 
@@ -194,7 +194,7 @@ Six analog blocks are drawn: the OTA, the C_ch array, C_LS with its switches, th
 
 | Cell | Area (µm²) | Matching | LVS | Row, typical / slow / fast (extracted) |
 |---|---|---|---|---|
-| seclift_ota | 3493 | pair as a cross-quad of 15-finger halves with end dummies, sinks swapped row by row, both halves mirrored, xp and xn trunks of equal length (91 fF each) | 13 devices, 13 ports | ota_gain 54.53 / 54.62 / 53.89 dB (at least 46) |
+| seclift_ota | 3493 | pair as a cross-quad of 15-finger halves with end dummies, sinks swapped row by row, both halves mirrored, xp and xn trunks of equal length (91 fF each) | 13 devices, 13 ports | ota_gain 54.53 / 54.63 / 53.88 dB (at least 46) |
 | seclift_chch | 8808 | 28 units of 0.075 pF in a 10 × 6 array with a dummy ring, every net point-symmetric, bit wiring scaled with weight | 86 devices, 12 ports | chch_steps 0.0022 / 0.0020 / 0.0026 LSB (at most 0.2) |
 | seclift_cls | 11250 | each side four 0.25 pF units, ABBA / BAAB with a dummy ring, switches beside their plates, a 2 µm neutralising MIM on each side above the output short, their risers nested | 36 devices, 13 ports | cls_match 0.050 / 0.045 / 0.062 % (at most 0.5) |
 | seclift_samp | 19839 | C_s, C_f, C_f, C_s in one row, the sides mirrored about the centre, a ring of dummies tied to vss, summing nodes on metal4 up the middle of their side, bottom-plate switches under their plates | 24 devices, 16 ports | samp_ratio −0.0000013 / −0.0000042 / −0.0000011 % (within ±0.002) |
@@ -209,33 +209,33 @@ On the CMFB, cmc carries 18.5 fF of wiring, of which about 9 fF goes to outp, ou
 
 ## 7 Power
 
-The table below gives the supply current by block at typical, 27 °C and 1.8 V. The OTA and the bias block come from axbeta (`signoff sim signoff/seclift.toml axbeta --corner typical --at temp=27`, the drawn OTA extracted, each on its own supply), and the clock generator and the sequencer from the clkgen bench of the CI run, which drives the stage's own switches.
+The table below gives the supply current by block at typical, 27 °C and 1.8 V. The OTA and the bias block come from axbeta (`signoff sim signoff/seclift.toml axbeta --corner typical --at temp=27`, both blocks extracted, each on its own supply), and the clock generator and the sequencer from the clkgen bench of the CI run, which drives the stage's own switches.
 
 | Block | Current | Power |
 |---|---|---|
 | OTA (extracted) | 1.000 mA | 1.800 mW |
-| Bias block, with the 10 µA bench current | 0.102 mA | 0.184 mW |
-| Clock generator, on the stage's own switches | 0.043 mA | 0.077 mW |
+| Bias block, with the 10 µA bench current (extracted) | 0.105 mA | 0.190 mW |
+| Clock generator, on the stage's own switches | 0.046 mA | 0.082 mW |
 | Sequencer | 0.010 mA | 0.017 mW |
 
-The bias block's 0.102 mA is the 10 µA reference, 10 µA each into the vbp, vcp, vcn and vbn diodes, 30 µA into the vcmi diode, 20 µA in the vcmb replica and the wake-up detector's 2 µA. The power-down clamps draw nothing measurable. The blocks sum to 2.08 mW, against 2.087 mW from every supply pin in the stage bench of the CI run, on the extracted core at code 4, which leaves 0.113 mW under the 2.2 mW limit. The clock generator took 0.107 mA on its former estimated load and drivers; on the stage's own switches with its former drivers it took 0.048 mA, and with drivers sized to those switches 0.043 mA (section 10, items 38 to 40). axbeta holds the OTA at one static level.
+The bias block's 0.105 mA is the 10 µA reference, 10 µA each into the vbp, vcp, vcn and vbn diodes, 30 µA into the vcmi diode, 20 µA in the vcmb replica and the wake-up detector's 5 µA (section 10, item 45). The power-down clamps draw nothing measurable. The blocks sum to 2.09 mW, against 2.098 mW from every supply pin in the stage bench of the CI run at code 4, which leaves 0.102 mW under the 2.2 mW limit. The clock generator draws 0.046 mA on the drawn sampling network's switches, against 0.043 mA on their schematics in the previous release. axbeta holds the OTA at one static level.
 
 ## 8 Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on this release, on the extracted core with the other blocks as schematics. The loop and startup benches were run again by themselves after the mend below (`signoff sim benches/crossings.toml loop --corner ss_high --at temp=125` and the startup bench at the four crossings).
+`make crossings` runs each block's shortest bench, and now the stage and trim benches too, at the crossings that the specification's ranges allow and CI does not reach, from benches/crossings.toml: ff at 1.62 V and 125 °C (ff_low_hot), ss at 1.98 V (ss_high), ss with low resistors and capacitors (ss_passive_low) and ff with high ones (ff_passive_high), each at both temperature ends where the row asks. The table below is from its run on this release, with the six drawn cells extracted. The trim bench was started by hand with the target's command and `-j 5` once the other sweeps had freed their cores. The stage bench runs at code 4, and the trim bench trims at 27 °C and 1.8 V on the crossing's process and passives and holds the code at the crossing's supply and temperature.
 
-| Crossing | Temperature | A (dB) | Balance C_ch (fF) | cmc − vcmb (mV) | PM, level shift | Start-up (mV) | R_on (Ω) |
-|---|---|---|---|---|---|---|---|
-| ff_low_hot | −40 °C | 54.0 | 652 | −0.30 | 88.1° | 1.58 | 224 |
-| ff_low_hot | 125 °C | 52.0 | 651 | −0.57 | 88.2° | 3.56 | |
-| ss_high | −40 °C | 55.9 | 555 | −0.38 | 87.3° | 1.58 | 209 |
-| ss_high | 125 °C | 54.4 | 530 | −0.62 | 87.5° | 1.38 | |
-| ss_passive_low | −40 °C | 54.6 | 589 | −0.18 | 94.6° | 0.71 | 701 |
-| ss_passive_low | 125 °C | 52.0 | 528 | −0.43 | 89.5° | 0.85 | |
-| ff_passive_high | −40 °C | 55.0 | 618 | −0.46 | 86.6° | 0.03 | 154 |
-| ff_passive_high | 125 °C | 53.9 | 641 | −0.71 | 87.1° | 0.22 | |
+| Crossing | Temperature | A (dB) | Balance C_ch (fF) | cmc − vcmb (mV) | PM, level shift | Start-up (mV) | R_on (Ω) | Gain error, code 4 (%) | E residual (%) | Held after trim (%) | Bracket (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | −40 °C | 54.0 | 653 | −0.32 | 88.2° | 0.01 | 232 | +0.0019 | 0.0014 | +0.0027 | 0.0029 |
+| ff_low_hot | 125 °C | 52.0 | 651 | −0.59 | 88.4° | 1.74 | 224 | +0.0012 | 0.0643 | +0.0040 | 0.0029 |
+| ss_high | −40 °C | 55.9 | 555 | −0.37 | 87.4° | 1.58 | 209 | +0.0038 | 0.0057 | +0.0024 | 0.0022 |
+| ss_high | 125 °C | 54.5 | 530 | −0.62 | 87.7° | 1.00 | 210 | +0.0109 | 0.1638 | −0.0002 | 0.0022 |
+| ss_passive_low | −40 °C | 54.6 | 588 | −0.18 | 93.9° | 1.87 | 701 | +0.0116 | 0.0079 | +0.0093 | 0.0032 |
+| ss_passive_low | 125 °C | 52.0 | 528 | −0.43 | 89.7° | 0.48 | 345 | −0.0108 | 0.0788 | −0.0217 | 0.0032 |
+| ff_passive_high | −40 °C | 55.0 | 619 | −0.47 | 86.8° | 1.67 | 127 | −0.0007 | 0.0066 | −0.0019 | 0.0037 |
+| ff_passive_high | 125 °C | 53.9 | 642 | −0.73 | 87.3° | 1.36 | 154 | +0.0183 | 0.1586 | +0.0108 | 0.0037 |
 
-In the first run the loop bench stopped at ss_high, 125 °C, with the output common mode 82 mV off vcm (section 10, item 36). Once mended, every row of these benches is met at every crossing. The estimation and common-mode margins are 85.2° and 69.8° at worst, and the clock generator's gaps lie between 0.74 and 1.47 ns with leads of 0.42 ns at least. The stage and trim benches were not run at the crossings.
+Every row of the specification is met at every crossing. The held gain error after trim is within 0.022 % (ss_passive_low, 125 °C) and the code range brackets zero by 0.0022 % at least. The estimation and common-mode margins are 85.3° and 70.3° at worst, and the clock generator's gaps lie between 0.60 and 1.35 ns with leads of 0.40 ns at least. Three project rows print as missed in the run, because `--corner` applies every row at every crossing: power (2.44 mW at ff_passive_high, 1.98 V) and the E residual at typical (0.159 %) are rows of the typical corner alone, at 1.8 V and 27 °C, and the E residual at every corner, 0.164 % at worst (ss_high, 125 °C), is the open row of signoff/pending, whose worst figure lies at the slow corner. The loop bench's mend of the previous release (section 10, item 36) still holds.
 
 ## 9 Mismatch sweep
 
@@ -346,7 +346,7 @@ The model (model/seclift_stage_model.sv) computes each conversion from the charg
 
 The code's trim mechanism is the first-order C_ch term of λ (section 2.2). A larger step slews for (V − V_b)/SR longer and so leaves exp((V − V_b)/(SR·τ)) more, and a longer E leaves exp(−Δt/τ) less. The last line carries the E residual into L. At the end of E the folding node has reached only A_x,fast = g_m1/g_mc of the input, and it moves to A_x as the output current dies, so C_ch carries the difference onto the floating output node, where the L loop returns it up to 1/G.
 
-The model bench (benches/model_bench.py, bench model) takes every parameter from block runs at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the extracted OTA, C_ch array and C_LS. The table below lists them with the figures of its run at typical in the clean-clone CI run of this release (extracted core).
+The model bench (benches/model_bench.py, bench model) takes every parameter from block runs at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so on the six extracted cells. The table below lists them with the figures of its run at typical in the clean-clone CI run of this release (extracted core).
 
 | Parameter | Block run | Typical |
 |---|---|---|
@@ -356,7 +356,7 @@ The model bench (benches/model_bench.py, bench model) takes every parameter from
 | C_ch at each code | chch_cap | 0 to 1.107 pF, 158 fF a step |
 | C_LS | cls_cap | 1.087 pF |
 | C_a | capacitors of the C_LS netlist, less the neutralising MIM measured at 1 MHz | 1.71 fF |
-| S-to-E gap | clkgen | 0.96 ns |
+| S-to-E gap | clkgen | 0.78 ns |
 | SR, τ and e_E at codes 0 and 7 | ota_settle, E of the OTA with its C_ch, C_LS, next stage and flip switches, a ±0.4 V level, read at the end of E as the stage bench reads it | 115 and 67 V/µs, 5.9 and 4.2 ns, 0.0010 % and 0.063 % |
 
 SR is read between 10 % and 50 % of the step, and τ and e_E from three samples 2 ns apart that end 0.6 ns before the end of E, as in the stage bench. τ is therefore the local time constant at the end of E, which at code 0 is a slow tail (5.9 ns) after a faster first settling (2.5 ns from 1 % to 0.1 %). The transient holds cmc at the level that axbeta finds, without the CMFB. At 125 °C it leaves more than the stage does (0.44 % at code 0 at typical, against the stage bench's 0.089 % at code 4), and its output creeps by about 1 % over the next few hundred nanoseconds, which the stage's own E never sees. The model's figures at 125 °C in `make linearity` carry that excess, reduced through L by about (1 + λ_late)/G.
@@ -365,17 +365,17 @@ The bench then runs the trim bench's procedure (benches/trim.py) at the same cor
 
 | Code | Transistors (%) | Model (%) | Apart (pp) |
 |---|---|---|---|
-| 0 | −0.00544 | −0.00484 | 0.0006 |
-| 5 (trimmed) | −0.00069 | −0.00176 | 0.0011 |
-| 7 | +0.00261 | −0.00106 | 0.0037 |
+| 0 | −0.00574 | −0.00484 | 0.0009 |
+| 4 (trimmed) | −0.00213 | −0.00231 | 0.0002 |
+| 7 | +0.00339 | −0.00103 | 0.0044 |
 
 The trimmed pair read −0.00016 % when the bench still started a second transient for it, after a new reset and warm-up, so the pair that follows the code change reads 0.0005 % lower.
 
-The model's span over the seven codes is 0.0038 %, against 0.0081 % on the transistors. Section 2.2 put the rest of the transistor span in the E residual carried by C_ch, which the model's last step gives as under 0.001 % at code 7 from the OTA transient's E residual. The model therefore lacks a code-dependent term of about 0.003 %, which it does not yet name. Every difference is within the 0.02 pp of the specification's agreement row and of the two project rows at codes 0 and 7.
+The model's span over the seven codes is 0.0038 %, against 0.0091 % on the transistors. Section 2.2 put the rest of the transistor span in the E residual carried by C_ch, which the model's last step gives as under 0.001 % at code 7 from the OTA transient's E residual. The model therefore lacks a code-dependent term of about 0.003 %, which it does not yet name. Every difference is within the 0.02 pp of the specification's agreement row and of the two project rows at codes 0 and 7.
 
 The same model is the residue amplifier of a 1.5-bit first stage in model/seclift_pipeline.sv, with two ideal comparators at ±VR/4 (VR = 0.8 V differential), reference subtraction through C_s and an ideal 11-bit backend over ±VR. A coherent sine at −0.5 dBFS of 4096 points and 127 cycles gives an SNDR of 73.62 dB at the trimmed code, the figure of an ideal 12-bit quantiser for that input (73.62 dB), because the stage's error of 0.002 % is far under an LSB. The FFT and SNDR are in seclift/spectrum.py. The stage's noise is not modelled.
 
-`make linearity` runs the model bench without the transistor trim at every corner and temperature end, each at its corner's own supply, and a longer spectrum of 65536 points and 2053 cycles at typical. The table below is its run on this release (benches/model_table.py writes it from the runs' logs). The code scans are the model's gain error over the ±0.4 V pair.
+`make linearity` runs the model bench without the transistor trim at every corner and temperature end, each at its corner's own supply, and a longer spectrum of 65536 points and 2053 cycles at typical. The table below is its run on the previous release, with three cells drawn, and was not run again on this one (benches/model_table.py writes it from the runs' logs). The code scans are the model's gain error over the ±0.4 V pair.
 
 | Run | Code 0 (%) | Code 1 (%) | Code 2 (%) | Code 3 (%) | Code 4 (%) | Code 5 (%) | Code 6 (%) | Code 7 (%) | tau, codes 0/7 (ns) | E left by the OTA, codes 0/7 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -405,13 +405,13 @@ While pd is high the sequencer is held in reset, so the phases rest in S, and th
 
 The power-down bench (benches/powerdown.sp, bench powerdown) is one transient of 1.11 µs. It starts from an operating point with pd high, clk low and the bench current off, and reads the supply current from 20 to 50 ns. It refuses a window whose halves differ by more than 1 %. It then runs clk for three whole periods and reads the current again, drops pd 1.25 ns ahead of a clock edge, as rst_n is released, and switches the bench current on with it. It converts eight inputs alternating between +0.4 and −0.4 V differential, one at +0.6 V, half again full scale, and one at −0.4 V. The wake-up is the time from pd falling to the read of the first conversion within the function row's 4 mV from which every later one is within it too. The recovery figure is the error of the conversion after the overrange input. The supply current is that of vsup alone. The vcm reference's current is printed beside it and is under 0.01 µA. The bench current's 10 MΩ output resistance returns to a node that follows the reference's enable, because a shunt to vdd would feed 0.18 µA into the clamped reference gate.
 
-The table below is from the power-down bench on the extracted core, at typical in the CI run of this release and at slow and fast in `signoff sim signoff/seclift.toml powerdown` on the same code.
+The table below is from the power-down bench on the extracted core in the CI run of this release, with the six drawn cells extracted.
 
 | Corner | Current, clk stopped (µA) | Current, clk at 80 MHz (µA) | Wake-up (µs) | Error after +0.6 V (mV) |
 |---|---|---|---|---|
-| Typical, 27 °C | 0.0089 | 5.23 | 0.29 | 0.018 |
-| Slow, −40 °C | 0.0006 | 4.47 | 0.39 | 0.094 |
-| Fast, 125 °C | 8.00 | 14.4 | 0.29 | 0.146 |
+| Typical, 27 °C | 0.0090 | 5.23 | 0.29 | 0.020 |
+| Slow, −40 °C | 0.0006 | 4.47 | 0.39 | 0.029 |
+| Fast, 125 °C | 8.00 | 14.4 | 0.29 | 0.117 |
 
 At the fast corner most of the current is leakage through the clock generator's drivers and the C_ch array's decoders (section 10, item 40). The bias lines reach 90 % of their levels within 4 ns (ibias), 47 ns (vcp), 97 ns (vbp), 134 ns (vbn and vcn) and 233 ns (vcmb) at slow. The summing nodes set the wake-up, and the sink last fires within the first conversion. The conversion after the overrange input reads the same error as the wake-up's tail without it, so the overrange input leaves nothing behind. The planted fault tests/faults/bias_vcmi_clamp_vss.patch clamps vcmi to vss instead of vdd, and the stage then draws about 67 µA with pd high at typical, which the power-down current row catches.
 
