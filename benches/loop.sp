@@ -20,8 +20,10 @@ alter vaidi dc = $&vcmi
 * E and L, both with pa on; each entry is 100 e + 10 l + code bit. Vectors
 * made with let live in the plot of the last analysis, so each is used
 * before the next one runs.
+set last_s = "0"
 foreach entry 100 101 10 11
   let entry = $entry
+  let last_level = $last_s
   let e_on = floor(entry / 100)
   let l_on = floor(entry / 10) - 10 * e_on
   let bit = entry - 100 * e_on - 10 * l_on
@@ -46,32 +48,80 @@ foreach entry 100 101 10 11
   alter vt1   dc = $&t_level
   alter vt0   dc = $&t_level
 
-  * cmc that puts the OTA outputs at vcm, in four sweeps of 21 points at
-  * 50, 5, 0.5 and 0.05 mV, each over the two steps of the one before around
-  * its crossing. Each point of the drawn OTA costs about a second, so this
-  * takes 84 points where one coarse and one fine sweep at 0.5 mV took 162
-  * and left the output common mode up to 12 mV off. A failed meas keeps its
-  * previous value, so the level is checked after the op.
-  dc vaidc 0.2 1.2 50m
-  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
-  meas dc coarse when cmerr=0
-  let low = coarse - 0.05
-  let top = coarse + 0.05
-  dc vaidc $&low $&top 5m
-  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
-  meas dc middle when cmerr=0
-  let low = middle - 0.005
-  let top = middle + 0.005
-  dc vaidc $&low $&top 0.5m
-  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
-  meas dc close when cmerr=0
-  set close_level = "$&close"
-  let low = close - 0.0005
-  let top = close + 0.0005
-  dc vaidc $&low $&top 0.05m
-  let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
-  meas dc fine when cmerr=0
-  alter vaidc dc = $&fine
+  * cmc that puts the OTA outputs at vcm. A sweep of 21 points at 50 mV
+  * finds the crossing, and each later sweep spans its step and one point
+  * either side at a tenth of it, 5, 0.5 and 0.05 mV, 60 points in all.
+  * The four entries put cmc at the same level within 1 uV (typical, -40
+  * and 125 C), so after the first one a single sweep of 11 points at
+  * 0.05 mV around the last level is tried, and the whole search is made
+  * when it holds no crossing. Each point of the drawn OTA costs about a
+  * second, against 84 points an entry before. The crossing is found by a
+  * scan, not meas, because a failed meas keeps its previous value. Vectors
+  * live in the plot of the analysis that made them, so the search state is
+  * carried across each sweep in variables.
+  if last_level > 0
+    let lo = last_level - 0.25m
+    let step = 50u
+    let points = 10
+  else
+    let lo = 0.2
+    let step = 50m
+    let points = 20
+  end
+  set before_level = "$&last_level"
+  let sweeps = 0
+  let searching = 1
+  dowhile searching > 0
+    let hi = lo + points * step
+    set lo_s = "$&lo"
+    set step_s = "$&step"
+    set points_s = "$&points"
+    set sweeps_s = "$&sweeps"
+    dc vaidc $&lo $&hi $&step
+    let lo = $lo_s
+    let step = $step_s
+    let points = $points_s
+    let sweeps = $sweeps_s + 1
+    set sweeps_done = "$&sweeps"
+    let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
+    let k = 0
+    let hits = 0
+    let found = 0
+    let base = 0
+    while k < length(cmerr) - 1
+      if cmerr[k] >= 0 and cmerr[k+1] < 0 and hits = 0
+        let found = lo + step * (k + cmerr[k] / (cmerr[k] - cmerr[k+1]))
+        let base = lo + step * k
+        let hits = hits + 1
+      end
+      let k = k + 1
+    end
+    let searching = 1
+    if sweeps > 8
+      echo "loop: no cmc level after $&sweeps sweeps"
+      quit 1
+    end
+    if hits = 0
+      if step > 40m
+        echo "loop: no crossing of the output common mode from 0.2 to 1.2 V"
+        quit 1
+      end
+      let lo = 0.2
+      let step = 50m
+      let points = 20
+    else
+      if step < 60u
+        let searching = 0
+        set found_level = "$&found"
+      else
+        set before_level = "$&found"
+        let lo = base - step / 10
+        let step = step / 10
+        let points = 12
+      end
+    end
+  end
+  alter vaidc dc = $found_level
   op
   let cmcheck = abs((v(fp) + v(fn)) / 2 - v(vcm))
 
@@ -79,14 +129,17 @@ foreach entry 100 101 10 11
   * false crossing (ss, 1.98 V, 125 C), so the level of the sweep before
   * is taken when the last one misses.
   if cmcheck > 0.01
-    alter vaidc dc = $close_level
+    alter vaidc dc = $before_level
     op
     let cmcheck = abs((v(fp) + v(fn)) / 2 - v(vcm))
+    set found_level = "$before_level"
   end
   if cmcheck > 0.01
     echo "loop: output common mode $&cmcheck V off vcm"
     quit 1
   end
+  echo "loop: cmc at $found_level V after $sweeps_done sweeps"
+  set last_s = "$found_level"
 
   * differential voltage, differential current, common voltage, common current
   alter vtp acmag = 0.5

@@ -99,11 +99,19 @@ alter vpae  dc = $&high
 alter vpaeb dc = 0
 alter vt2   dc = $&high
 
-dc vaidc 0 1.8 10m
+* cmc that puts the OTA outputs at vcm, in sweeps of 50, 5 and 0.2 mV, each
+* over the steps of the one before around its crossing: 109 points, each
+* about a second on the drawn OTA, where 10 and 0.2 mV sweeps took 382
+dc vaidc 0 1.8 50m
 let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
 meas dc coarse when cmerr=0
-let low = coarse - 0.02
-let top = coarse + 0.02
+let low = coarse - 0.05
+let top = coarse + 0.05
+dc vaidc $&low $&top 5m
+let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
+meas dc middle when cmerr=0
+let low = middle - 0.005
+let top = middle + 0.005
 dc vaidc $&low $&top 0.2m
 let cmerr = (v(fp) + v(fn)) / 2 - v(vcm)
 meas dc fine when cmerr=0

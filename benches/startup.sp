@@ -43,13 +43,14 @@ rinn   vinps vinn  50
 
 .include benches/solver.inc
 
-* A 0.2 ns print step gives the same figure as 0.1 ns within 0.001 mV
-* (slow, -40 C), in 14 % less time.
+* Printed every 0.5 ns, with the time step free to grow to 5 ns on the
+* supply ramp, where no clock runs: the figure moves by 0.007 mV at most
+* against a 0.2 ns step (typical, -40 and 125 C), in a quarter less time.
 
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(vcm) v(vdd) v(pae) v(xdut.pse)
-tran 0.2n 1.4u
+tran 0.5n 1.4u 0 5n
 write startup.raw
 .endc
 

@@ -210,10 +210,10 @@ def last_high(plot, name, after):
 # Figures
 #------------------------------------------------------------------------------
 
-def figures(plot, stopped):
-    released = release(plot)
+def currents(plot, stopped):
+    """Supply and vcm currents with pd high, clk stopped over the given
+    window and then running, in uA."""
     result = {}
-
     window = stopped_window(plot, *stopped)
     check_flat(plot, "vsup", *window)
     result["idd_pd_ua"] = delivered_ua(plot, "vsup", *window)
@@ -222,6 +222,12 @@ def figures(plot, stopped):
     window = running_window(plot)
     result["idd_pd_clk_ua"] = delivered_ua(plot, "vsup", *window)
     result["ivcm_pd_clk_ua"] = delivered_ua(plot, "vref", *window)
+    return result
+
+
+def figures(plot, stopped):
+    released = release(plot)
+    result = currents(plot, stopped)
 
     records = conversions(plot, released)
     normal, recovery = split(records)

@@ -69,6 +69,26 @@ def test_currents_from_their_windows():
     assert result["ivcm_pd_ua"] == pytest.approx(-0.05, rel=1e-6)
 
 
+def test_currents_ahead_of_the_first_conversion():
+    plot = synthetic(SETTLING + [0.3, 0.002],
+                     levels=[0.4, -0.4] * 4 + [0.6, -0.4], idle_ua=0.7, clocked_ua=0.2)
+    keep = plot["time"] < 125e-9
+    short = {name: values[keep] for name, values in plot.items()}
+    result = powerdown.currents(short, STOPPED)
+    assert result["idd_pd_ua"] == pytest.approx(0.7, rel=1e-6)
+    assert result["idd_pd_clk_ua"] == pytest.approx(0.2, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        powerdown.figures(short, STOPPED)
+
+
+def test_short_run_without_the_wake_fails():
+    plot = synthetic(SETTLING, levels=[0.4, -0.4] * 4)
+    keep = plot["time"] < 110e-9
+    short = {name: values[keep] for name, values in plot.items()}
+    with pytest.raises(MeasurementError):
+        powerdown.currents(short, STOPPED)
+
+
 def test_wake_at_the_first_of_the_settled_run():
     plot = synthetic(SETTLING + [0.3, 0.002], levels=[0.4, -0.4] * 4 + [0.6, -0.4])
     result, _, first = powerdown.figures(plot, STOPPED)

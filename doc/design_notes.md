@@ -166,7 +166,7 @@ The stage and trim benches print every 0.2 ns instead of every 0.05 ns, which li
 
 The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. That holds at typical; at the slow corner's trim point the first pair lies 0.0014 % from the settled value, because the summing nodes' common mode settles over about five conversions (section 10, item 32). Two more warm-up conversions would bring it to about 0.0004 % (same runs) but add half again to the simulated conversions of each trim run, so the bench keeps one, and that offset stays part of the trim's error at ss. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
 
-The stage, trim, startup and loop benches solve with KLU instead of ngspice's default sparse solver, because the extracted core has a matrix many times larger than the schematic's. A 330 ns stage run at typical took 87 s against 113 s, and the whole stage run at typical gave the same figures within 0.000002 % of gain error and 0.00001 % of E residual (gain error +0.000470 % against +0.000471 %, E residual 0.01808 % against 0.01809 %). The noise bench keeps the default solver, which KLU breaks for .noise. The startup bench prints every 0.2 ns instead of 0.1 ns, which gave 28.525 mV against 28.526 mV (slow, −40 °C, before the reset change of section 10, item 31) in 319 s against 370 s. The loop bench finds the cmc level in four sweeps of 21 points (50, 5, 0.5 and 0.05 mV) instead of one coarse sweep of 101 points and one fine one of 61, since each operating point of the extracted core costs about a second. It gave the same margins within 0.02° at typical. Its check that the output common mode sits within 10 mV of vcm found 12 mV at typical, 125 °C after a last step of 0.5 mV, the old fine step, so the fourth sweep was added.
+The stage, trim, startup and loop benches solve with KLU instead of ngspice's default sparse solver, because the extracted core has a matrix many times larger than the schematic's. A 330 ns stage run at typical took 87 s against 113 s, and the whole stage run at typical gave the same figures within 0.000002 % of gain error and 0.00001 % of E residual (gain error +0.000470 % against +0.000471 %, E residual 0.01808 % against 0.01809 %). The noise bench keeps the default solver, which KLU breaks for .noise. The startup bench prints every 0.2 ns instead of 0.1 ns, which gave 28.525 mV against 28.526 mV (slow, −40 °C, before the reset change of section 10, item 31) in 319 s against 370 s. The loop bench finds the cmc level in four sweeps of 21 points (50, 5, 0.5 and 0.05 mV) instead of one coarse sweep of 101 points and one fine one of 61, since each operating point of the extracted core costs about a second. It gave the same margins within 0.02° at typical. Its check that the output common mode sits within 10 mV of vcm found 12 mV at typical, 125 °C after a last step of 0.5 mV, the old fine step, so the fourth sweep was added. The four entries of a run (E and L, each at two code bits) put cmc at the same level within 1 µV, so the bench now makes that search, 21 points at 50 mV and then 13 each at 5, 0.5 and 0.05 mV around the crossing before, at its first entry only, and at the other three tries one sweep of 11 points at 0.05 mV around the level found, falling back to the whole search if it holds no crossing: 93 operating points a run instead of 336. `signoff sim signoff/seclift.toml loop` at typical gave the previous search's six margins to the printed digit (85.78 and 86.17°, 87.75 and 88.00°, 76.71 and 77.59° at −40 and 125 °C) in 1.7 minutes against about 6, and at slow and fast the worst margins of the README's table to its digit. The noise bench's search now takes sweeps at 50, 5 and 0.2 mV, 109 points, instead of 10 and 0.2 mV, 382.
 
 ## 5 CPU time
 
