@@ -30,11 +30,9 @@ LINE_BAND = 1e-3
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log"), encoding="latin-1") as handle:
-        if powerdown.fell_back(handle.read()):
-            print("note: the operating point fell back to a transient one;"
-                  " the stopped-clock current is still checked flat")
-    plot = raw.last(os.path.join(folder, "powerdown.raw"))
+    plot, note = powerdown.run_plot(folder, "powerdown.raw")
+    if note:
+        print(note)
     result, records, first = powerdown.figures(plot, STOPPED)
     released = powerdown.release(plot)
 

@@ -310,11 +310,12 @@ drawing the sampling network, the CMFB and the bias block exposed.
      - CI time, crossings incomplete
      - `make crossings` now runs the stage and trim benches at the four
        crossings too, with six cells drawn. Every row of the specification
-       is met there (held error after trim within 0.022 %). The CPU table
-       is redone from the clean-clone run, which took 48.1 minutes, over
-       the 35 asked, on a machine that ran the previous release's stage
-       bench at about 0.6 times the speed of its own CI run. The extracted
-       cells cost about 6 % a run. CI time is not fixed here.
+       is met there (held error after trim within 0.022 %). The clean-clone
+       run first took 48.1 minutes, over the 35 asked. The loop and noise
+       benches now search cmc in fewer points, the trim, stage and startup
+       benches print every 0.5 ns, and the power-down current rows and
+       their planted fault read a 130 ns bench, and the next clean-clone
+       run took 24.3 minutes. The CPU table is redone from it.
      - make crossings; design notes, sections 5 and 8.
    * - G1
      - A running clk costs more than a microampere through the sequencer's
@@ -323,7 +324,7 @@ drawing the sampling network, the CMFB and the bias block exposed.
      - The power-down current is held with clk stopped, as the ADC stops it
        between bursts, and the current with clk running is printed beside
        it: 5.2 µA at typical.
-     - powerdown bench at typical (idd_pd_ua, idd_pd_clk_ua).
+     - pdcurrent bench at typical (idd_pd_ua, idd_pd_clk_ua).
    * - G2
      - If the bias block blocked the ibias pin, an ideal bench current would
        break the blocker down or return through its n-well unseen.
@@ -333,7 +334,7 @@ drawing the sampling network, the CMFB and the bias block exposed.
        bench current's 10 MΩ output resistance returns to a node that
        follows the reference's enable, so it feeds nothing into the clamped
        gate.
-     - powerdown bench (pd_current_typical, pd_current_fast).
+     - pdcurrent bench (pd_current_typical, pd_current_fast).
    * - G3
      - With vcmi clamped to vss its diode draws 0.14 to 0.6 mA.
      - Breaks a row
@@ -363,9 +364,10 @@ drawing the sampling network, the CMFB and the bias block exposed.
      - Separate current and wake-up runs at every corner would take CI
        toward 33 minutes.
      - Costs CI time
-     - The currents, the wake-up and the overrange recovery come from one
-       transient of 1.11 µs at typical, slow and fast only, and the planted
-       fault reruns it once.
+     - The wake-up and the overrange recovery come from one transient of
+       1.11 µs at typical and slow only, and the currents from its first
+       130 ns on their own bench at typical and fast, which the planted
+       fault reruns once in about half a minute.
      - CPU table, design notes section 5.
    * - H1
      - The wake-up detector's wd and wk carry 20 and 14 fF of wiring as

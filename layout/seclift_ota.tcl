@@ -144,6 +144,20 @@ proc ota_centre {name} {
     return [ota_get $name x]
 }
 
+# A cascode drawn with gate contacts at both ends: its two diffusion sets
+# strapped to the rows at ymid and yout, and its gate bars tied to the
+# two lines of its bias
+proc ota_cascode {name kind w l nf side xinner y ymid yout lines} {
+    ota_fet $name $kind $w $l $nf $side $xinner $y both
+    ota_tap_stripes $name 0 $ymid
+    ota_tap_stripes $name 1 $yout
+    ota_stub [ota_centre $name] [ota_bar $name 1] [lindex $lines 1]
+    ota_stub [ota_centre $name] [ota_bar $name -1] [lindex $lines 0]
+    lassign [ota_span $name] x1 x2
+    ota_track $x1 $x2 $ymid
+    ota_track $x1 $x2 $yout
+}
+
 #------------------------------------------------------------------------------
 # Floor plan
 #------------------------------------------------------------------------------
@@ -259,14 +273,8 @@ proc ota_draw_cascodes {} {
     set ota(cas_out)  [expr {$ota(cas_y) + 0.5}]
     lappend ota(fold_levels) $ota(cas_fold)
     foreach side {-1 1} name {N1 N2} {
-        ota_fet $name nfet 2 0.25 28 $side [expr {$side*$ota(inner)}] $ota(cas_y) both
-        ota_tap_stripes $name 0 $ota(cas_fold)
-        ota_tap_stripes $name 1 $ota(cas_out)
-        ota_stub [ota_centre $name] [ota_bar $name 1] [lindex $ota(vcn_lines) 1]
-        ota_stub [ota_centre $name] [ota_bar $name -1] [lindex $ota(vcn_lines) 0]
-        lassign [ota_span $name] x1 x2
-        ota_track $x1 $x2 $ota(cas_fold)
-        ota_track $x1 $x2 $ota(cas_out)
+        ota_cascode $name nfet 2 0.25 28 $side [expr {$side*$ota(inner)}] $ota(cas_y) \
+            $ota(cas_fold) $ota(cas_out) $ota(vcn_lines)
     }
 
     # vss rails joined at both edges
@@ -382,14 +390,8 @@ proc ota_draw_top {} {
 
         # p cascode: source on y, drain on the output
         set name C$half
-        ota_fet $name pfet 5 0.25 34 $side $xinner $ota(pcas_y) both
-        ota_tap_stripes $name 0 $ota(pcas_mid)
-        ota_tap_stripes $name 1 $ota(pcas_out)
-        ota_stub [ota_centre $name] [ota_bar $name 1] [lindex $ota(vcp_lines) 1]
-        ota_stub [ota_centre $name] [ota_bar $name -1] [lindex $ota(vcp_lines) 0]
-        lassign [ota_span $name] x1 x2
-        ota_track $x1 $x2 $ota(pcas_mid)
-        ota_track $x1 $x2 $ota(pcas_out)
+        ota_cascode $name pfet 5 0.25 34 $side $xinner $ota(pcas_y) \
+            $ota(pcas_mid) $ota(pcas_out) $ota(vcp_lines)
 
         # load
         set name L$half

@@ -2,11 +2,13 @@
 # powerdown.py -- power-down current, wake-up and overrange recovery
 #==============================================================================
 
+import os
+
 import numpy as np
 
 from .conversion import EDGE_GUARD
 from .gain import NOMINAL_GAIN, MeasurementError
-from .raw import vector
+from .raw import last, vector
 from .waveform import crossings, mean_over, pair_edges, sample
 
 # Function row's bound on |vout - 2 vin|
@@ -50,6 +52,18 @@ def fell_back(log):
     if "operating point could not" in log:
         raise MeasurementError("no operating point")
     return "Transient op started" in log
+
+
+FALLBACK_NOTE = ("note: the operating point fell back to a transient one;"
+                 " the stopped-clock current is still checked flat")
+
+
+def run_plot(folder, name):
+    """The last plot of a bench run's raw file, and the note to print if its
+    operating point fell back to a transient one (else None)."""
+    with open(os.path.join(folder, "run.log"), encoding="latin-1") as handle:
+        note = FALLBACK_NOTE if fell_back(handle.read()) else None
+    return last(os.path.join(folder, name)), note
 
 
 #------------------------------------------------------------------------------

@@ -186,3 +186,27 @@ def test_last_high_after_release():
             "v(sink)": np.where((time > 150e-9) & (time < 210e-9), 1.8, 0.0)}
     assert powerdown.last_high(plot, "v(sink)", 100e-9) == pytest.approx(109e-9)
     assert powerdown.last_high(plot, "v(sink)", 300e-9) is None
+
+
+def test_run_plot_reads_the_raw_and_the_fallback(tmp_path):
+    from test_raw import write_binary
+    write_binary(tmp_path / "pd.raw", ["time", "v(pd)"], [[0.0, 1.8], [1e-9, 0.0]])
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    plot, note = powerdown.run_plot(tmp_path, "pd.raw")
+    assert note is None
+    assert plot["v(pd)"] == pytest.approx([1.8, 0.0])
+
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    _, note = powerdown.run_plot(tmp_path, "pd.raw")
+    assert note == powerdown.FALLBACK_NOTE
+
+
+def test_run_plot_without_its_files_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        powerdown.run_plot(tmp_path, "pd.raw")
+    (tmp_path / "run.log").write_text("Error: The operating point could not be simulated\n")
+    with pytest.raises(MeasurementError):
+        powerdown.run_plot(tmp_path, "pd.raw")
+    (tmp_path / "run.log").write_text("Doing analysis\n")
+    with pytest.raises(FileNotFoundError):
+        powerdown.run_plot(tmp_path, "pd.raw")

@@ -82,8 +82,8 @@ The table below lists every row of the specification and the project's main rows
 | Sequencer flow, hold slack with 5 % derate | ≥ 0 ns | 0.191 ns | fast view | OpenROAD, sky130hd | met |
 | E residual, typical | ≤ 0.02 % | 0.018 % | typical | extracted core, stage bench | met |
 | E residual, every corner | ≤ 0.02 % | 0.303 % | slow, 125 °C | extracted core, stage bench | missed |
-| Supply current, pd high, clk stopped | ≤ 1 µA | 0.009 µA | typical | extracted core, power-down bench | met |
-| Supply current, pd high, clk stopped, hot | ≤ 10 µA | 8.0 µA | fast, 125 °C | extracted core, power-down bench | met |
+| Supply current, pd high, clk stopped | ≤ 1 µA | 0.009 µA | typical | extracted core, power-down current bench | met |
+| Supply current, pd high, clk stopped, hot | ≤ 10 µA | 8.0 µA | fast, 125 °C | extracted core, power-down current bench | met |
 | Wake-up from power-down | ≤ 1 µs | 0.39 µs | slow, −40 °C | extracted core, power-down bench | met |
 | Error of the conversion after a ±0.6 V input | ≤ 4 mV | 0.029 mV | slow, −40 °C | extracted core, power-down bench | met |
 | Sampling switch R_on | ≤ 900 Ω | 701 Ω | slow | schematic, switch_ron | met |
@@ -157,7 +157,7 @@ The whole stage draws 2.098 mW from every supply pin at typical and code 4 (stag
 
 ## 6 Power-down
 
-The stage is powered down by asserting pd. While pd is high the sequencer is held in reset, so the phases rest in S, and the bias block clamps the reference gate, vbn, vcn and vcmb to vss and vbp, vcp and vcmi to vdd. Every branch of the OTA, the bias block and the CMFB is then off, and the OTA outputs and the output plates of C_LS and C_ch rest at vcm. The bench current must be switched off with pd, and clk should be stopped, because a running clock costs about 5 µA in the sequencer's flip-flops. pd is released as rst_n is, synchronously to clk. After pd falls, a detector and sink on vcmi bring the summing nodes down from vdd in the first conversion, and the stage converts within 4 mV from the third or fourth conversion on. An input of half again full scale leaves nothing in the next conversion. The figures are listed below, from the power-down bench on the extracted core (typical from the CI run, slow and fast from `signoff sim` on the same code).
+The stage is powered down by asserting pd. While pd is high the sequencer is held in reset, so the phases rest in S, and the bias block clamps the reference gate, vbn, vcn and vcmb to vss and vbp, vcp and vcmi to vdd. Every branch of the OTA, the bias block and the CMFB is then off, and the OTA outputs and the output plates of C_LS and C_ch rest at vcm. The bench current must be switched off with pd, and clk should be stopped, because a running clock costs about 5 µA in the sequencer's flip-flops. pd is released as rst_n is, synchronously to clk. After pd falls, a detector and sink on vcmi bring the summing nodes down from vdd in the first conversion, and the stage converts within 4 mV from the third or fourth conversion on. An input of half again full scale leaves nothing in the next conversion. The figures are listed below, from the power-down bench on the extracted core: typical and slow from the CI run, whose power-down current bench (the first 130 ns of the same transient) read the same currents at typical and the fast corner's at fast, and the fast corner's wake-up and recovery from `signoff sim signoff/seclift.toml powerdown --corner fast` on the same code.
 
 | Figure | Typical, 27 °C | Slow, −40 °C | Fast, 125 °C |
 |---|---|---|---|
@@ -253,4 +253,3 @@ The following are not covered by this release:
 - The model lacks a code-dependent term of about 0.003 % of the transistor span, the tail of the OTA's settling at low codes, L's own settling and the stage's noise.
 - There is no on-chip search for the trim code. The code is set on pins.
 - Noise figures are estimates from .noise. ngspice has no periodic noise analysis.
-- The clean-clone CI run took 48.1 minutes, over the 35 minutes asked (doc/design_notes.md, section 5).

@@ -164,29 +164,30 @@ The stage and trim benches print every 0.2 ns instead of every 0.05 ns, which li
 | 0.05 ns, short reset, 1 warm-up | +0.0379 % | +0.0099, +0.0065, +0.0061, +0.0061, +0.0061 % |
 | 0.2 ns, long reset, 1 warm-up | +0.0062 % | +0.0061, +0.0061, +0.0061 % |
 
-The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. That holds at typical; at the slow corner's trim point the first pair lies 0.0014 % from the settled value, because the summing nodes' common mode settles over about five conversions (section 10, item 32). Two more warm-up conversions would bring it to about 0.0004 % (same runs) but add half again to the simulated conversions of each trim run, so the bench keeps one, and that offset stays part of the trim's error at ss. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
+The settled pairs agree within 0.00002 %, and after the long reset the first pair lies within 0.0002 % of them, so the trim bench takes one warm-up conversion and one held pair. The stage, trim and startup benches now print every 0.5 ns, as the power-down bench does, and the startup bench lets its time step grow to 5 ns on the supply ramp, where no clock runs. Against 0.2 ns, side by side with `signoff sim signoff/seclift.toml BENCH --corner typical` on this release: the trim bench chose the same code in all 14 runs at typical (nominal and six mismatch samples, each at −40 and 125 °C) and held gain errors within 0.00004 % of the 0.2 ns runs, in 85.6 against 92.4 CPU minutes with both sets sharing the 8 cores; the stage bench at typical gave a gain error of −0.001668 % against −0.001660 % and an E residual of 0.01816 % against 0.01825 %, in 342 s against 411 s; the startup bench gave 1.5663 mV against 1.5641 mV at −40 °C and 0.0787 against 0.0784 mV at 125 °C, in 3.5 against 5.8 CPU minutes for the two runs. A 1 ns print step gave the stage bench no more speed (348 s) and moved its E residual to 0.01860 %, so the step is where the local truncation error, not the print step, sets the time step. The sweeps outside CI (`make crossings`, `make mismatch`, `make tracking`) recorded in sections 8, 9 and 15 were run on the 0.2 ns step. Among ngspice's options, device bypass is on by default (off took 10 % longer on a 400 ns stage run), Gear integration took 38 % longer, and a looser trtol of 20 took 18 % less time but loosens the truncation error check that the gain error rests on, so none is used. That holds at typical; at the slow corner's trim point the first pair lies 0.0014 % from the settled value, because the summing nodes' common mode settles over about five conversions (section 10, item 32). Two more warm-up conversions would bring it to about 0.0004 % (same runs) but add half again to the simulated conversions of each trim run, so the bench keeps one, and that offset stays part of the trim's error at ss. The trim bench now steps codes 0 and 7 and chooses on the line through them. With the kit's settings the scans are straight (section 2.2), and the choice lands within half a step, 0.0004 %.
 
 The stage, trim, startup and loop benches solve with KLU instead of ngspice's default sparse solver, because the extracted core has a matrix many times larger than the schematic's. A 330 ns stage run at typical took 87 s against 113 s, and the whole stage run at typical gave the same figures within 0.000002 % of gain error and 0.00001 % of E residual (gain error +0.000470 % against +0.000471 %, E residual 0.01808 % against 0.01809 %). The noise bench keeps the default solver, which KLU breaks for .noise. The startup bench prints every 0.2 ns instead of 0.1 ns, which gave 28.525 mV against 28.526 mV (slow, −40 °C, before the reset change of section 10, item 31) in 319 s against 370 s. The loop bench finds the cmc level in four sweeps of 21 points (50, 5, 0.5 and 0.05 mV) instead of one coarse sweep of 101 points and one fine one of 61, since each operating point of the extracted core costs about a second. It gave the same margins within 0.02° at typical. Its check that the output common mode sits within 10 mV of vcm found 12 mV at typical, 125 °C after a last step of 0.5 mV, the old fine step, so the fourth sweep was added. The four entries of a run (E and L, each at two code bits) put cmc at the same level within 1 µV, so the bench now makes that search, 21 points at 50 mV and then 13 each at 5, 0.5 and 0.05 mV around the crossing before, at its first entry only, and at the other three tries one sweep of 11 points at 0.05 mV around the level found, falling back to the whole search if it holds no crossing: 93 operating points a run instead of 336. `signoff sim signoff/seclift.toml loop` at typical gave the previous search's six margins to the printed digit (85.78 and 86.17°, 87.75 and 88.00°, 76.71 and 77.59° at −40 and 125 °C) in 1.7 minutes against about 6, and at slow and fast the worst margins of the README's table to its digit. The noise bench's search now takes sweeps at 50, 5 and 0.2 mV, 109 points, instead of 10 and 0.2 mV, 382.
 
 ## 5 CPU time
 
-The table below lists the runs of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release (`bash .ci/run` with an empty HOME, 8 cores, nothing else running), with the six drawn cells extracted. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for about half its time.
+The table below lists the runs of `signoff run signoff/seclift.toml` in the clean-clone CI run of this release (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), with the six drawn cells extracted. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for part of its time.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 7.5 min | 135.7 min |
-| stage | 7 | 6.0 min | 41.7 min |
-| loop | 6 | 6.2 min | 37.3 min |
-| startup | 6 | 5.1 min | 30.3 min |
-| powerdown | 3 | 7.4 min | 22.2 min |
-| clkgen | 3 | 2.6 min | 7.8 min |
-| noise | 1 | 6.4 min | 6.4 min |
-| model | 1 | 5.9 min | 5.9 min, about 9 CPU minutes |
-| axbeta | 6 | 0.64 min | 3.8 min |
-| flow | 1 | 2.1 min | 2.1 min, on two cores |
-| switch_ron and logic | 3 | under 0.1 min | 0.1 min |
+| trim | 18 | 4.6 min | 83.4 min |
+| stage | 7 | 3.5 min | 24.7 min |
+| startup | 6 | 2.1 min | 12.7 min |
+| powerdown | 2 | 5.3 min | 10.6 min |
+| loop | 6 | 1.3 min | 7.5 min |
+| clkgen | 3 | 1.8 min | 5.2 min |
+| model | 1 | 3.5 min | 3.5 min, two threads for part of it |
+| axbeta | 6 | 0.48 min | 2.9 min |
+| flow | 1 | 1.5 min | 1.5 min, on two cores |
+| noise | 1 | 1.2 min | 1.2 min |
+| pdcurrent | 2 | 0.27 min | 0.5 min |
+| switch_ron and logic | 3 | under 0.1 min | under 0.1 min |
 
-The runs sum to 293 minutes, and the planted faults took 370 s more, after the runs. The whole CI run took 48.1 minutes of wall time, over the 35 asked. Every run took about twice as long as in the previous release's table (25.3 minutes in all), and most of that is the machine. On the same machine on the same day, the previous release's stage bench took 4.50 minutes a run and this release's 4.77 minutes, in one `signoff sim signoff/seclift.toml stage --corner typical` of each side by side on 6 of the 8 cores, against 2.8 minutes a run in the previous release's CI with all 8 cores busy. The six extracted cells thus cost about 6 % a run, and this machine ran at about 0.6 times the speed of the one that measured the previous release, or slower, since that CI run loaded all 8 cores. Scaled by that ratio, this run would have taken about 30 minutes there, an estimate that was not measured. The bias block's two planted faults now rebuild the layout before their rows, and the power-down fault's single run at typical is the longest of the faults. The six cells' own configurations run beside the stage's and end within its first minutes.
+The runs sum to 154 minutes. The spec check took 22.9 minutes of wall time, the planted faults 51 s after it, and the whole CI run 24.3 minutes (1459 s from the start of `bash .ci/run` to its exit), under the 35 asked. The six cells' own configurations ran beside it; the OTA's, the longest, took 173 s for its rows. The clean-clone CI run of the six drawn cells before the changes below took 48.1 minutes, its runs 293 minutes. The bench changes of sections 4 and 14 account for part of the difference, as measured side by side on this release: the loop bench searches cmc once a run (1.7 against about 6 minutes a run), the noise bench in 109 operating points instead of 382 (1.3 against 3.7 minutes), the trim, stage and startup benches print every 0.5 ns (7 %, 17 % and 24 % less CPU time), the power-down bench runs at two corners instead of three, and the planted clamp fault runs the 130 ns power-down current bench instead of the whole 1.11 µs transient (51 s for all four faults against 370 s). Applied to the previous table, those ratios give about 230 minutes of runs, so the machine ran about 1.5 times faster on the day of this run than on that of the earlier one; that split is an estimate, not measured.
 
 ## 6 Drawn core
 
@@ -330,6 +331,7 @@ Each failure met so far is listed with its cause and fix.
 46. The detector pfet's comment called it one finger of the vcmi diode carrying 10 µA, while it was as wide as the whole diode. The comment now gives its width and current.
 47. The first samp_ratio bench drove both sides in phase, so a coupling from one side's input or output into the other side's summing node would have counted with the wrong sign. It now drives them differentially. The drawn cell has no such coupling, and the figure did not move.
 48. The two planted faults in the bias block patched the schematic alone. With the block drawn the stage benches simulate its extracted netlist, so such a patch no longer reaches them. Each fault now changes the schematic and the layout script together, as a slip in the design would, and the configuration rebuilds the layout before the fault's run.
+49. The clean-clone CI run with six cells extracted took 48.1 minutes, over the 35 asked. The loop bench spent 336 operating points a run on a cmc level that its four entries share within 1 µV, the noise bench 382 on its own search, the trim, stage and startup benches held their time step to a 0.2 ns print step where the truncation error allows 0.5 ns, and the planted clamp fault reran the whole 1.11 µs power-down transient after every other run, for a current read in its first 50 ns. The loop bench now makes its search once a run, the noise bench in three sweeps, those benches print every 0.5 ns (section 4), and the current rows read a 130 ns bench of their own (section 14). The next CI run took 24.3 minutes (section 5).
 
 ## 11 Model
 
@@ -403,9 +405,9 @@ flow/flow.py takes the sequencer through the stock OpenROAD flow on sky130hd, wi
 
 While pd is high the sequencer is held in reset, so the phases rest in S, and the bias block clamps the reference gate, vbn, vcn and vcmb to vss and vbp, vcp and vcmi to vdd. Every branch of the OTA, the bias block and the CMFB is then off. The clamps are 0.42/0.5 µm devices, driven by an inverter in the bias block, and they change neither the power nor the gain measurably with pd low (stage bench at typical, with and without them). A detector and sink on vcmi bring the summing nodes down from vdd after pd falls (section 10, item 42).
 
-The power-down bench (benches/powerdown.sp, bench powerdown) is one transient of 1.11 µs. It starts from an operating point with pd high, clk low and the bench current off, and reads the supply current from 20 to 50 ns. It refuses a window whose halves differ by more than 1 %. It then runs clk for three whole periods and reads the current again, drops pd 1.25 ns ahead of a clock edge, as rst_n is released, and switches the bench current on with it. It converts eight inputs alternating between +0.4 and −0.4 V differential, one at +0.6 V, half again full scale, and one at −0.4 V. The wake-up is the time from pd falling to the read of the first conversion within the function row's 4 mV from which every later one is within it too. The recovery figure is the error of the conversion after the overrange input. The supply current is that of vsup alone. The vcm reference's current is printed beside it and is under 0.01 µA. The bench current's 10 MΩ output resistance returns to a node that follows the reference's enable, because a shunt to vdd would feed 0.18 µA into the clamped reference gate.
+The power-down bench (benches/powerdown.sp, bench powerdown) is one transient of 1.11 µs. It starts from an operating point with pd high, clk low and the bench current off, and reads the supply current from 20 to 50 ns. It refuses a window whose halves differ by more than 1 %. It then runs clk for three whole periods and reads the current again, drops pd 1.25 ns ahead of a clock edge, as rst_n is released, and switches the bench current on with it. It converts eight inputs alternating between +0.4 and −0.4 V differential, one at +0.6 V, half again full scale, and one at −0.4 V. The wake-up is the time from pd falling to the read of the first conversion within the function row's 4 mV from which every later one is within it too. The recovery figure is the error of the conversion after the overrange input. The supply current is that of vsup alone. The vcm reference's current is printed beside it and is under 0.01 µA. The bench current's 10 MΩ output resistance returns to a node that follows the reference's enable, because a shunt to vdd would feed 0.18 µA into the clamped reference gate. The power-down current rows read the same two currents from a bench of their own (benches/pdcurrent.sp, bench pdcurrent): the first 130 ns of the same fixture, with the input held at +0.4 V, ending just after pd falls. It read 0.0090 and 5.23 µA at typical and 8.00 and 14.4 µA at fast (`signoff sim`, this release), as the whole transient does, in half a minute instead of about seven, so the rows and the planted clamp fault, which reads 67.0 µA on it, no longer wait for the wake-up and the recovery. The power-down bench now runs at typical and slow, for its wake-up and recovery rows.
 
-The table below is from the power-down bench on the extracted core in the CI run of this release, with the six drawn cells extracted.
+The table below is from the power-down bench on the extracted core with the six drawn cells extracted: typical and slow from the CI run of this release, whose power-down current bench read the same currents at typical and the fast corner's at fast, and the fast corner's wake-up and recovery from `signoff sim signoff/seclift.toml powerdown --corner fast` on the same code.
 
 | Corner | Current, clk stopped (µA) | Current, clk at 80 MHz (µA) | Wake-up (µs) | Error after +0.6 V (mV) |
 |---|---|---|---|---|
