@@ -96,6 +96,7 @@ foreach entry 100 101 10 11
       end
       let k = k + 1
     end
+    * remade in the plot of this sweep, where the loop's test reads it
     let searching = 1
     if sweeps > 8
       echo "loop: no cmc level after $&sweeps sweeps"

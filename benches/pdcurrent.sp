@@ -13,14 +13,7 @@ Seclift power-down current: supply current with pd high, clk stopped and running
 .include build/seclift_seq.spice
 .include benches/powerdown_fixture.inc
 .include benches/stage_load.inc
-
-* Mid code, 4
-vt2    t2s   0     {vdd}
-vt1    t1s   0     0
-vt0    t0s   0     0
-rt2    t2s   t2    1k
-rt1    t1s   t1    1k
-rt0    t0s   t0    1k
+.include benches/stage_code.inc
 
 * +0.4 V differential, the power-down bench's first level, through 50 ohm
 vinps  vinps 0     {vdd/2+0.2}

@@ -10,17 +10,13 @@ sys.path.insert(0, os.getcwd())
 
 from seclift import powerdown                                # noqa: E402
 
-# Stopped-clock window, after the operating point and ahead of the clock,
-# as in the power-down bench
-STOPPED = (20e-9, 50e-9)
-
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     plot, note = powerdown.run_plot(folder, "pdcurrent.raw")
     if note:
         print(note)
-    result = powerdown.currents(plot, STOPPED)
+    result = powerdown.currents(plot, powerdown.STOPPED)
     for name in ("idd_pd_ua", "idd_pd_clk_ua", "ivcm_pd_ua", "ivcm_pd_clk_ua"):
         print(f"{name} = {result[name]:.5g}")
 

@@ -7,18 +7,7 @@ Seclift power-down: supply current with pd high, wake-up and overrange recovery
 .include build/seclift_seq.spice
 .include benches/powerdown_fixture.inc
 .include benches/stage_load.inc
-
-*------------------------------------------------------------------------------
-* Code
-*------------------------------------------------------------------------------
-
-* Mid code, 4
-vt2    t2s   0     {vdd}
-vt1    t1s   0     0
-vt0    t0s   0     0
-rt2    t2s   t2    1k
-rt1    t1s   t1    1k
-rt0    t0s   t0    1k
+.include benches/stage_code.inc
 
 *------------------------------------------------------------------------------
 * Input levels

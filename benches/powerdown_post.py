@@ -12,9 +12,6 @@ from seclift import powerdown, raw                           # noqa: E402
 from seclift.conversion import EDGE_GUARD                    # noqa: E402
 from seclift.waveform import sample                          # noqa: E402
 
-# Stopped-clock window, after the operating point and ahead of the clock
-STOPPED = (20e-9, 50e-9)
-
 # Bias lines, in the order they come up
 LINES = (
     ("ibias", "v(ibias)"),
@@ -33,7 +30,7 @@ def main():
     plot, note = powerdown.run_plot(folder, "powerdown.raw")
     if note:
         print(note)
-    result, records, first = powerdown.figures(plot, STOPPED)
+    result, records, first = powerdown.figures(plot, powerdown.STOPPED)
     released = powerdown.release(plot)
 
     # The summing nodes come up from vdd through vcmi in each S, which is

@@ -24,6 +24,10 @@ SETTLED_MIN = 2
 # Least whole clock periods in the running-clock current window
 PERIODS_MIN = 3
 
+# Stopped-clock window of the power-down fixture, after the operating point
+# and ahead of the clock's start at 56.25 ns
+STOPPED = (20e-9, 50e-9)
+
 
 #------------------------------------------------------------------------------
 # Edges
