@@ -332,6 +332,7 @@ Each failure met so far is listed with its cause and fix.
 47. The first samp_ratio bench drove both sides in phase, so a coupling from one side's input or output into the other side's summing node would have counted with the wrong sign. It now drives them differentially. The drawn cell has no such coupling, and the figure did not move.
 48. The two planted faults in the bias block patched the schematic alone. With the block drawn the stage benches simulate its extracted netlist, so such a patch no longer reaches them. Each fault now changes the schematic and the layout script together, as a slip in the design would, and the configuration rebuilds the layout before the fault's run.
 49. The clean-clone CI run with six cells extracted took 48.1 minutes, over the 35 asked. The loop bench spent 336 operating points a run on a cmc level that its four entries share within 1 µV, the noise bench 382 on its own search, the trim, stage and startup benches held their time step to a 0.2 ns print step where the truncation error allows 0.5 ns, and the planted clamp fault reran the whole 1.11 µs power-down transient after every other run, for a current read in its first 50 ns. The loop bench now makes its search once a run, the noise bench in three sweeps, those benches print every 0.5 ns (section 4), and the current rows read a 130 ns bench of their own (section 14). The two CI runs after it took 24.3 and 24.5 minutes (section 5).
+50. A reading of the loop bench's new search took its `let searching = 1` after each sweep for a leftover and removed it, and the bench stopped with "no assignment found" at both temperatures (typical). A vector lives in the plot of the analysis that made it, so after each .dc the loop's test no longer saw the flag made before it. The line is back, with a comment that says why, and the bench gives its margins of section 4 again.
 
 ## 11 Model
 
