@@ -314,9 +314,9 @@ drawing the sampling network, the CMFB and the bias block exposed.
        run first took 48.1 minutes, over the 35 asked. The loop and noise
        benches now search cmc in fewer points, the trim, stage and startup
        benches print every 0.5 ns, and the power-down current rows and
-       their planted fault read a 130 ns bench. The two clean-clone runs
-       after took 24.3 and 24.5 minutes, and the CPU table is redone from
-       the last.
+       their planted fault read a 130 ns bench. The three clean-clone runs
+       after took 24.3, 24.5 and 24.0 minutes, and the CPU table is redone
+       from the last.
      - make crossings; design notes, sections 5 and 8.
    * - G1
      - A running clk costs more than a microampere through the sequencer's

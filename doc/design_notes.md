@@ -170,24 +170,24 @@ The stage, trim, startup and loop benches solve with KLU instead of ngspice's de
 
 ## 5 CPU time
 
-The table below lists the runs of `signoff run signoff/seclift.toml` in the last clean-clone CI run of this release (`bash .ci/run` on a fresh clone of its final code with an empty HOME, 8 cores, nothing else running), with the six drawn cells extracted. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for part of its time.
+The table below lists the runs of `signoff run signoff/seclift.toml` in the last clean-clone CI run of this release (`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone of its final code beside the project, 8 cores, nothing else running), with the six drawn cells extracted. Each time runs from a run's first file to its last, one thread a ngspice run. The model bench runs its block decks as batch processes beside its trim, so it holds two threads for part of its time.
 
 | Bench | Runs | Mean per run | Total |
 |---|---|---|---|
-| trim | 18 | 4.9 min | 87.3 min |
-| stage | 7 | 3.8 min | 26.5 min |
-| startup | 6 | 2.3 min | 13.6 min |
-| powerdown | 2 | 4.7 min | 9.4 min |
-| loop | 6 | 1.4 min | 8.2 min |
-| clkgen | 3 | 1.5 min | 4.4 min |
-| model | 1 | 3.3 min | 3.3 min, two threads for part of it |
-| axbeta | 6 | 0.42 min | 2.5 min |
-| flow | 1 | 1.4 min | 1.4 min, on two cores |
-| noise | 1 | 1.3 min | 1.3 min |
-| pdcurrent | 2 | 0.35 min | 0.7 min |
+| trim | 18 | 4.6 min | 82.9 min |
+| stage | 7 | 3.3 min | 23.1 min |
+| startup | 6 | 2.3 min | 14.0 min |
+| powerdown | 2 | 5.3 min | 10.6 min |
+| loop | 6 | 1.2 min | 7.4 min |
+| clkgen | 3 | 2.1 min | 6.2 min |
+| model | 1 | 4.2 min | 4.2 min, two threads for part of it |
+| axbeta | 6 | 0.46 min | 2.7 min |
+| flow | 1 | 1.7 min | 1.7 min, on two cores |
+| noise | 1 | 1.2 min | 1.2 min |
+| pdcurrent | 2 | 0.41 min | 0.8 min |
 | switch_ron and logic | 3 | under 0.1 min | under 0.1 min |
 
-The runs sum to 159 minutes. The spec check took 23.1 minutes of wall time, the planted faults 54 s after it, and the whole CI run 24.5 minutes (1470 s from the start of `bash .ci/run` to its exit), under the 35 asked. The six cells' own configurations ran beside it; the OTA's, the longest, took 172 s for its rows. The clean-clone run before it, on the same benches before the power-down posts shared their reader and the OTA script drew both cascodes with one procedure (the same geometry), took 24.3 minutes, its runs 154 minutes, with the same figures in every row. The clean-clone CI run of the six drawn cells before the changes below took 48.1 minutes, its runs 293 minutes. The bench changes of sections 4 and 14 account for part of the difference, as measured side by side on this release: the loop bench searches cmc once a run (1.7 against about 6 minutes a run), the noise bench in 109 operating points instead of 382 (1.3 against 3.7 minutes), the trim, stage and startup benches print every 0.5 ns (7 %, 17 % and 24 % less CPU time), the power-down bench runs at two corners instead of three, and the planted clamp fault runs the 130 ns power-down current bench instead of the whole 1.11 µs transient (54 s for all four faults against 370 s). Applied to the earlier table, those ratios give about 230 minutes of runs, so the machine ran about 1.5 times faster on the day of these runs than on that of the earlier one; that split is an estimate, not measured.
+The runs sum to 155 minutes. The spec check took 22.7 minutes of wall time, the planted faults 50 s after it, and the whole CI run 24.0 minutes (1440 s from the start of `bash .ci/run` to its exit), under the 35 asked. The six cells' own configurations ran beside it; the OTA's, the longest, took 144 s for its rows. Two clean-clone runs before it, on the same benches before the power-down decks and posts shared their code pins, stopped-clock window and run reader and the OTA script drew both cascodes with one procedure (the same geometry), took 24.3 and 24.5 minutes, their runs 154 and 159 minutes, with the same figures in every row. The clean-clone CI run of the six drawn cells before the changes below took 48.1 minutes, its runs 293 minutes. The bench changes of sections 4 and 14 account for part of the difference, as measured side by side on this release: the loop bench searches cmc once a run (1.7 against about 6 minutes a run), the noise bench in 109 operating points instead of 382 (1.3 against 3.7 minutes), the trim, stage and startup benches print every 0.5 ns (7 %, 17 % and 24 % less CPU time), the power-down bench runs at two corners instead of three, and the planted clamp fault runs the 130 ns power-down current bench instead of the whole 1.11 µs transient (50 s for all four faults against 370 s). Applied to the earlier table, those ratios give about 230 minutes of runs, so the machine ran about 1.5 times faster on the day of these runs than on that of the earlier one; that split is an estimate, not measured.
 
 ## 6 Drawn core
 
@@ -331,7 +331,7 @@ Each failure met so far is listed with its cause and fix.
 46. The detector pfet's comment called it one finger of the vcmi diode carrying 10 µA, while it was as wide as the whole diode. The comment now gives its width and current.
 47. The first samp_ratio bench drove both sides in phase, so a coupling from one side's input or output into the other side's summing node would have counted with the wrong sign. It now drives them differentially. The drawn cell has no such coupling, and the figure did not move.
 48. The two planted faults in the bias block patched the schematic alone. With the block drawn the stage benches simulate its extracted netlist, so such a patch no longer reaches them. Each fault now changes the schematic and the layout script together, as a slip in the design would, and the configuration rebuilds the layout before the fault's run.
-49. The clean-clone CI run with six cells extracted took 48.1 minutes, over the 35 asked. The loop bench spent 336 operating points a run on a cmc level that its four entries share within 1 µV, the noise bench 382 on its own search, the trim, stage and startup benches held their time step to a 0.2 ns print step where the truncation error allows 0.5 ns, and the planted clamp fault reran the whole 1.11 µs power-down transient after every other run, for a current read in its first 50 ns. The loop bench now makes its search once a run, the noise bench in three sweeps, those benches print every 0.5 ns (section 4), and the current rows read a 130 ns bench of their own (section 14). The two CI runs after it took 24.3 and 24.5 minutes (section 5).
+49. The clean-clone CI run with six cells extracted took 48.1 minutes, over the 35 asked. The loop bench spent 336 operating points a run on a cmc level that its four entries share within 1 µV, the noise bench 382 on its own search, the trim, stage and startup benches held their time step to a 0.2 ns print step where the truncation error allows 0.5 ns, and the planted clamp fault reran the whole 1.11 µs power-down transient after every other run, for a current read in its first 50 ns. The loop bench now makes its search once a run, the noise bench in three sweeps, those benches print every 0.5 ns (section 4), and the current rows read a 130 ns bench of their own (section 14). The three CI runs after it took 24.3, 24.5 and 24.0 minutes (section 5).
 50. A reading of the loop bench's new search took its `let searching = 1` after each sweep for a leftover and removed it, and the bench stopped with "no assignment found" at both temperatures (typical). A vector lives in the plot of the analysis that made it, so after each .dc the loop's test no longer saw the flag made before it. The line is back, with a comment that says why, and the bench gives its margins of section 4 again.
 
 ## 11 Model
