@@ -14,7 +14,8 @@ from the review of the plan's sections on the drawn core, the model and the
 logic. Rows F1 to F9 come from the review of the release that built the
 specification, and rows G1 to G5 from the review of the plan's sections on
 the power-down mode and the whole stage drawn. Rows H1 to H4 are cases that
-drawing the sampling network, the CMFB and the bias block exposed.
+drawing the sampling network, the CMFB and the bias block exposed. Row I1 is a
+case found in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -401,3 +402,10 @@ drawing the sampling network, the CMFB and the bias block exposed.
      - A row that could pass falsely
      - The bench drives both sides differentially.
      - samp_ratio row in signoff/seclift_samp.toml.
+   * - I1
+     - No document named the input source resistance, though the gain rows
+       depend on it.
+     - Misleads a user
+     - The pins tables allow at most 0.34 kΩ per side, the sampling switch's
+       sizing. The results name the benches' 50 Ω.
+     - Documents only.

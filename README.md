@@ -71,7 +71,7 @@ The stage's pins are listed below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | in | differential input, common mode at vcm |
+| vinp, vinn | in | differential input, common mode at vcm, driven through at most 0.34 kΩ per side, for which the sampling switch is sized |
 | voutp, voutn | out | differential output, ±0.8 V about vcm at full scale |
 | vcm | in | output common mode, vdd/2 from an external reference |
 | ibias | in | 10 µA bench current, flowing into the pin, switched off by its source while pd is high |

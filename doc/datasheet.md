@@ -40,7 +40,7 @@ The stage's pins are listed below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vinp, vinn | in | differential input, common mode at vcm, ±0.4 V differential for full-scale output |
+| vinp, vinn | in | differential input, common mode at vcm, ±0.4 V differential for full-scale output, driven through at most 0.34 kΩ per side, for which the sampling switch is sized |
 | voutp, voutn | out | differential output, ±0.8 V about vcm at full scale |
 | vcm | in | output common mode, vdd/2 from an external reference |
 | ibias | in | 10 µA bench current, flowing into the pin, switched off by its source while pd is high |
@@ -53,7 +53,7 @@ The stage's pins are listed below.
 
 ## 3 Results
 
-The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks. The typical corner is tt at 1.8 V and 27 °C, the slow corner ss at 1.62 V with high resistors and capacitors, and the fast corner ff at 1.98 V with low ones. The source column says what netlist made each figure. "Extracted core" means the six drawn cells (OTA, C_ch array, C_LS, sampling network, CMFB and bias block) as extracted by Magic, with the clock generator and sequencer as schematics and an estimate of the wiring between the cells (signoff's own table calls these "on the schematic" because not every cell is drawn).
+The table below lists every row of the specification and the project's main rows, with the figures of the whole `signoff run signoff/seclift.toml` in the clean-clone CI run of this release at the corners of signoff/seclift.limits.toml and at both temperature ends where a row asks. The benches drive the input through 50 Ω per side. The typical corner is tt at 1.8 V and 27 °C, the slow corner ss at 1.62 V with high resistors and capacitors, and the fast corner ff at 1.98 V with low ones. The source column says what netlist made each figure. "Extracted core" means the six drawn cells (OTA, C_ch array, C_LS, sampling network, CMFB and bias block) as extracted by Magic, with the clock generator and sequencer as schematics and an estimate of the wiring between the cells (signoff's own table calls these "on the schematic" because not every cell is drawn).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
